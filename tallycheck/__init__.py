@@ -1,0 +1,1 @@
+"""tallycheck: SKY130 cells for a Berger-coded delay-insensitive link."""

@@ -1,0 +1,3 @@
+from tallycheck.cli import main
+
+raise SystemExit(main())
