@@ -31,7 +31,13 @@ unit:
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
-test: unit signoff
+# the tests: views, unit tests and sign-off, each stage timed
+test:
+	@for stage in views unit signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -1,21 +1,19 @@
 decoder hold with CP high
-* The unselected D lines float while CP is high, so the DC operating point of
-* each code is the state that a stall of unlimited length settles to.
 
-* The lines leak about 50 fA at tt and 25 C, while ngspice's default gmin puts
-* 1 pS across every junction, which would set the level by itself. Keep gmin
-* well below the leakage, or the bench measures gmin.
+* A held line leaks about 50 fA at tt and 25 C, while the default gmin puts
+* 1 pS across every junction. Keep gmin far below the leakage, or the bench
+* measures gmin instead of the cell.
 .options gmin=1e-17
 
 xdut C0 C1 C2 CP D0 D1 D2 D3 D4 D5 D6 D7 VPWR VGND VPB VNB tc_bdec3_1
 
-* supplies
+* feed the cell
 vpwr VPWR 0 {vdd}
 vpb VPB 0 {vdd}
 vgnd VGND 0 0
 vnb VNB 0 0
 
-* evaluate phase, check part set per code below
+* hold CP high and set C per code below
 vcp CP 0 {vdd}
 vc0 C0 0 0
 vc1 C1 0 0
@@ -24,7 +22,7 @@ vc2 C2 0 0
 .csparam vdd={vdd}
 
 .control
-let lowest = vdd
+let lowest = 2 * vdd
 let worst_code = -1
 let worst_line = -1
 
@@ -34,11 +32,14 @@ while code < 8
   alter vc0 dc = vdd * (code % 2)
   alter vc1 dc = vdd * (floor(code / 2) % 2)
   alter vc2 dc = vdd * floor(code / 4)
+
+  * The unselected lines float, so their operating point is the level that a
+  * stall of unlimited length settles to.
   op
 
   * find the lowest unselected line
   let selected = 7 - code
-  let lowest_here = vdd
+  let lowest_here = 2 * vdd
   let line = 0
   while line < 8
     if line <> selected

@@ -13,14 +13,15 @@ CELL = "tc_bdec3_1"
 PORTS = "C0 C1 C2 CP D0 D1 D2 D3 D4 D5 D6 D7 VPWR VGND VPB VNB".split()
 DEVICES = 39
 
-needs_xschem = pytest.mark.skipif(
-    shutil.which("xschem") is None or not os.environ.get("PDK_ROOT"),
-    reason="xschem or PDK_ROOT missing",
-)
+# A missing tool fails the tests rather than passing them by
+def require_xschem():
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
 
 
 @pytest.fixture(scope="module")
 def decoder(tmp_path_factory):
+    require_xschem()
     build = tmp_path_factory.mktemp("build")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("TALLYCHECK_ROOT", str(ROOT))
@@ -33,7 +34,6 @@ def devices_by_name(text):
     return {line.split()[0]: line.split() for line in netlist.device_lines(text)}
 
 
-@needs_xschem
 def test_subckt_and_ports(decoder):
     target, count, text = decoder
     assert target.name == f"{CELL}.spice"
@@ -42,14 +42,12 @@ def test_subckt_and_ports(decoder):
     assert ".end" not in text.split()
 
 
-@needs_xschem
 def test_device_count(decoder):
     target, count, text = decoder
     assert count == DEVICES
     assert len(devices_by_name(text)) == DEVICES
 
 
-@needs_xschem
 def test_device_lines(decoder):
     target, count, text = decoder
     devices = devices_by_name(text)
@@ -72,12 +70,12 @@ def test_missing_schematic(tmp_path, monkeypatch):
     assert not (tmp_path / "build" / "schematic" / f"{CELL}.spice").exists()
 
 
-@needs_xschem
 @pytest.mark.parametrize("count, message", [
     (1, r"symbol not found for MNI0, see .*xschem\.log"),
     (-1, r"xschem exited 10, see .*xschem\.log"),
 ])
 def test_missing_symbol(tmp_path, monkeypatch, count, message):
+    require_xschem()
     schematic_dir = tmp_path / "xschem"
     schematic_dir.mkdir()
     shutil.copy(ROOT / "xschem" / "xschemrc", schematic_dir)

@@ -86,8 +86,8 @@ def tcl_values(path):
 
 def real_platform():
     flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not (Path(flow_home) / TECH).is_file():
-        pytest.skip("FLOW_HOME with the sky130hs platform is not available")
+    assert flow_home, "FLOW_HOME is not set"
+    assert (Path(flow_home) / TECH).is_file(), f"{TECH} not found under {flow_home}"
     return flow_home
 
 

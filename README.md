@@ -1,0 +1,44 @@
+# tallycheck
+
+tallycheck is a SKY130 standard-cell library for a delay-insensitive on-chip link. The link carries 7 data bits with a 3-bit Berger check part in B1 encoding, and the library holds the totally self-checking Berger code checker of "New efficient totally self-checking Berger code checkers" (Kavousianos, Nikolos, Foukarakis, Gnardellis) and the handshake cells around it. Every cell is drawn on the sky130hs row template, so OpenROAD places and routes it next to the platform's own tap and fill cells.
+
+The first cell is the check-bit decoder tc_bdec3_1. The rest of the checker, the handshake cells and the routed block follow; signoff/pending lists what is not built or not met yet.
+
+## Tools
+
+The library needs these tools on the PATH, with the SKY130 process kit in `$PDK_ROOT` (sky130A) and OpenROAD-flow-scripts in `$FLOW_HOME`:
+
+| Tool | Used for |
+|---|---|
+| xschem | schematics and their netlists |
+| Magic | layout, GDS and LEF |
+| ngspice | simulation |
+| signoff | sign-off of every view |
+| Python 3.11 with numpy | the `tallycheck` package that drives the steps |
+
+`signoff` judges what the project builds: DRC, abutment, LVS, extraction, LEF, originality, the routed block, the Liberty and Verilog views against ngspice, and the specification's rows. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+## Building
+
+Build every listed cell's views into build/ (template, schematic netlists, layout, GDS, LEF and the extracted netlists):
+
+    make all
+
+Run the tests, which rebuild the views and then run the unit tests and sign-off:
+
+    make test
+
+The tests need pytest, the package's test extra. The cells are listed in signoff/tallycheck.toml, and the Makefile has one target for each step of the flow.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| tallycheck/ | the Python package and its command line |
+| xschem/ | schematics and symbols, the source of every netlist |
+| layout/ | Magic Tcl, one script per cell and the shared procedures in tc.tcl |
+| benches/ | ngspice decks |
+| lef/, lib/, verilog/ | committed views, rebuilt and compared by sign-off |
+| signoff/ | sign-off configuration, the locked specification and the pending list |
+| tests/ | unit tests, with tests/cases for own inputs, tests/fixtures for files from elsewhere and tests/faults for planted faults |
+| doc/ | the datasheet and the design review table |
