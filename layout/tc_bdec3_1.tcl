@@ -254,12 +254,12 @@ foreach {name x1 y1 x2 y2} [list \
     C1 [expr {$x_pin_c1 - 0.085}] 0.80 [expr {$x_pin_c1 + 0.085}] 1.10 \
     C2 [expr {$x_pin_c2 - 0.085}] 0.80 [expr {$x_pin_c2 + 0.085}] 1.10 \
     CP [expr {$x_foot_g1 + 0.04}] 1.555 [expr {$x_foot_g1 + 0.21}] 1.885] {
-    tc::label_port $name locali $x1 $y1 $x2 $y2 $index input signal
+    tc::label_port $name $template::pin_layer $x1 $y1 $x2 $y2 $index input signal
     incr index
 }
 foreach m {0 1 2 3 4 5 6 7} {
     set xd [dict get $x_d $m]
-    tc::label_port D$m locali [expr {$xd - 0.085}] 0.80 [expr {$xd + 0.085}] 1.10 $index output signal
+    tc::label_port D$m $template::pin_layer [expr {$xd - 0.085}] 0.80 [expr {$xd + 0.085}] 1.10 $index output signal
     incr index
 }
 tc::supply_ports $index

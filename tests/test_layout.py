@@ -1,0 +1,130 @@
+"""Layout and abstract step tests."""
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tallycheck import config, layout, template
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "tc_bdec3_1"
+SITE_WIDTH = 0.48
+MAX_SITES = 56
+
+# a cell of the given width with nothing but its rails and wells
+WIDE_CELL = """# tc_wide_1 test cell
+tc::start_cell tc_wide_1 {sites} {max_sites}
+tc::supply_ports 1
+"""
+
+
+def require_magic():
+    assert shutil.which("magic"), "magic is not on PATH"
+
+
+def mag_property(text, name):
+    match = re.search(rf"^string {name} (.*)$", text, re.MULTILINE)
+    assert match, f"{name} missing"
+    return [int(word) for word in match.group(1).split()]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    require_magic()
+    build = tmp_path_factory.mktemp("build")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("TALLYCHECK_ROOT", str(ROOT))
+        patch.setattr(config, "build_dir", lambda: build)
+        template.write_template(output=build / "template.tcl")
+        layout.draw_cells([CELL])
+        layout.abstract_cells([CELL])
+    return build
+
+
+def fake_root(tmp_path, sites):
+    root = tmp_path / "root"
+    (root / "layout").mkdir(parents=True)
+    shutil.copy(ROOT / "layout" / "tc.tcl", root / "layout")
+    script = WIDE_CELL.format(sites=sites, max_sites=MAX_SITES)
+    (root / "layout" / "tc_wide_1.tcl").write_text(script)
+    build = root / "build"
+    build.mkdir()
+    template.write_template(output=build / "template.tcl")
+    return root, build
+
+
+def test_views_written(built):
+    for path in (built / "mag" / f"{CELL}.mag", built / "gds" / f"{CELL}.gds", built / "lef" / f"{CELL}.lef"):
+        assert path.is_file() and path.stat().st_size > 0, path
+
+
+def test_width_in_whole_sites(built):
+    text = (built / "mag" / f"{CELL}.mag").read_text()
+    assert "magscale 1 2" in text
+    left, bottom, right, top = mag_property(text, "FIXED_BBOX")
+    width = (right - left) * 0.005
+    sites = width / SITE_WIDTH
+    print(f"{CELL}: {width:.2f} um, {sites:.2f} sites")
+    assert abs(sites - round(sites)) < 1e-6
+    assert round(sites) <= MAX_SITES
+    assert abs((top - bottom) * 0.005 - 3.33) < 1e-6
+
+
+def test_implant_hints_cover_the_width(built):
+    text = (built / "mag" / f"{CELL}.mag").read_text()
+    width = mag_property(text, "FIXED_BBOX")[2]
+    nsdm = mag_property(text, "MASKHINTS_NSDM")
+    psdm = mag_property(text, "MASKHINTS_PSDM")
+    assert nsdm[0] == 0 and nsdm[2] == width
+    assert psdm[0] == 0 and psdm[2] == width
+    assert nsdm[3] == psdm[1]
+
+
+def test_abstract(built):
+    text = (built / "lef" / f"{CELL}.lef").read_text()
+    assert "CLASS CORE ;" in text
+    assert "SITE unit ;" in text
+    assert "SYMMETRY X Y ;" in text
+    pins = re.findall(r"^  PIN (\S+)", text, re.MULTILINE)
+    assert sorted(pins) == sorted("C0 C1 C2 CP D0 D1 D2 D3 D4 D5 D6 D7 VPWR VGND VPB VNB".split())
+
+
+def test_widest_cell_is_drawn(tmp_path, monkeypatch):
+    require_magic()
+    root, build = fake_root(tmp_path, MAX_SITES)
+    monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
+    layout.draw_cells(["tc_wide_1"])
+    text = (build / "mag" / "tc_wide_1.mag").read_text()
+    assert mag_property(text, "FIXED_BBOX")[2] * 0.005 == pytest.approx(MAX_SITES * SITE_WIDTH)
+
+
+def test_cell_one_site_too_wide_fails(tmp_path, monkeypatch):
+    require_magic()
+    root, build = fake_root(tmp_path, MAX_SITES + 1)
+    monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
+    with pytest.raises(config.ConfigError, match="Magic"):
+        layout.draw_cells(["tc_wide_1"])
+    log = (build / "mag" / "tc_wide_1.draw.log").read_text()
+    assert "57 sites wide, more than 56" in log
+    assert not (build / "mag" / "tc_wide_1.mag").exists()
+
+
+def test_missing_template_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("TALLYCHECK_ROOT", str(tmp_path))
+    with pytest.raises(config.ConfigError, match="template.tcl not found"):
+        layout.draw_cells([CELL])
+
+
+def test_missing_script_fails(tmp_path, monkeypatch):
+    root, build = fake_root(tmp_path, 4)
+    monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
+    with pytest.raises(config.ConfigError, match="layout script not found"):
+        layout.draw_cells(["tc_none_1"])
+
+
+def test_abstract_needs_layout(tmp_path, monkeypatch):
+    monkeypatch.setenv("TALLYCHECK_ROOT", str(tmp_path))
+    with pytest.raises(config.ConfigError, match="run the layout step first"):
+        layout.abstract_cells([CELL])
