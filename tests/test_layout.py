@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import project_build
 from tallycheck import config, layout, template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,9 +35,7 @@ def mag_property(text, name):
 def built(tmp_path_factory):
     require_magic()
     build = tmp_path_factory.mktemp("build")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("TALLYCHECK_ROOT", str(ROOT))
-        patch.setattr(config, "build_dir", lambda: build)
+    with project_build(build):
         template.write_template(output=build / "template.tcl")
         layout.draw_cells([CELL])
         layout.abstract_cells([CELL])

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import project_build
 from tallycheck import config, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,9 +24,7 @@ def require_xschem():
 def decoder(tmp_path_factory):
     require_xschem()
     build = tmp_path_factory.mktemp("build")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("TALLYCHECK_ROOT", str(ROOT))
-        patch.setattr(config, "build_dir", lambda: build)
+    with project_build(build):
         target, count = netlist.netlist_cell(CELL)
     return target, count, target.read_text()
 
