@@ -10,6 +10,7 @@ import pytest
 from tallycheck import cli, config, template
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 TECH = "platforms/sky130hs/lef/sky130_fd_sc_hs.tlef"
 CELLS = "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"
 INV = "MACRO sky130_fd_sc_hs__inv_1"
@@ -53,12 +54,13 @@ def edited(text, edits):
     return text
 
 
-def make_platform(root, tech="template_tech.tlef", cells="template_cells.lef", tech_edits=(), cell_edits=()):
+def make_platform(root, tech="sky130_fd_sc_hs_tech.tlef", cells="sky130_fd_sc_hs_cells.lef", tech_edits=(), cell_edits=()):
     home = root / "flow"
     (home / TECH).parent.mkdir(parents=True)
     for source, target, edits in ((tech, TECH, tech_edits), (cells, CELLS, cell_edits)):
         if source is not None:
-            (home / target).write_text(edited((CASES / source).read_text(), edits))
+            folder = CASES if (CASES / source).is_file() else FIXTURES
+            (home / target).write_text(edited((folder / source).read_text(), edits))
     return home
 
 
@@ -243,9 +245,9 @@ def test_flow_home_not_folder(tmp_path):
     ([(("SITE unit",), "BY 3.33", "BY NaN")], (),
      f"{TECH}: SITE unit SIZE height is not a number: NaN"),
     ([(("SITE unit",), "SIZE 0.48 BY 3.33 ;", "SIZE 0.48 BY 3.33")], (),
-     f"{TECH}: line 20: SIZE statement has no closing ';'"),
+     f"{TECH}: line 22: SIZE statement has no closing ';'"),
     ([(None, "END unit\n", "")], (),
-     f"{TECH}: line 26: END unitdbl does not close SITE unit from line 17"),
+     f"{TECH}: line 28: END unitdbl does not close SITE unit from line 19"),
     ([(("LAYER met1",), "PITCH 0.37", "PITCH 0.3.7")], (),
      f"{TECH}: LAYER met1 PITCH is not a number: 0.3.7"),
     ([(("LAYER met1",), "PITCH 0.37", "PITCH 0.37 0.37 0.37")], (),
