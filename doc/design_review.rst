@@ -8,6 +8,8 @@ Only the check-bit decoder tc_bdec3_1 exists so far, as a schematic, a layout, a
 First review
 ------------
 
+The figures in this table are the review's own, from "Design review of the tallycheck plan". They were not run again here.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 36 8 30 22
@@ -183,9 +185,9 @@ The decoder_hold bench holds CP high and finds, for each of the eight codes, the
      - 0.73 at most
      - the same with each process, temperature and supply
 
-At sf and 25 C the worst line of the extracted decoder falls 0.1 V below VPWR 0.44 ms after CP rises, and it settles at 1.09 V within 20 ms (transient with CP held high). At -40 C the operating point is not resolved, because the leakage is so small that the figure moves by up to 1 V with the solver's tolerances.
+At sf and 25 C the worst line of the extracted decoder (D1 with C = 010) falls 0.1 V below VPWR 0.51 ms after CP rises, and it settles at 1.089 V within 20 ms, within 3 mV of the operating point that decoder_hold finds there (``benches/run_deck.sh benches/decoder_hold_tran.sp sf 25 1.8 build/extracted/tc_bdec3_1.spice``). At -40 C the operating point is not resolved, because the leakage is so small that the figure moves by up to 1 V with the solver's tolerances (the same deck with other gmin, abstol and reltol settings, run while the bench was written and not kept).
 
-Note that ngspice's default gmin puts 1 pS across every junction, about forty times the leakage of a held line at tt and 25 C. With it the same bench reads 451 mV at tt_025C_1v80 on the extracted netlist, and the line appears to settle there within 1 ms. The deck therefore sets gmin to 1e-17 S, where the figure no longer moves (0.87 mV at 1e-15 S and 0.85 mV at 1e-17 S).
+Note that ngspice's default gmin puts 1 pS across every junction, about forty times the leakage of a held line at tt and 25 C. With it the same bench reads 451 mV at tt_025C_1v80 on the extracted netlist. The deck therefore sets gmin to 1e-17 S, where the figure no longer moves (0.87 mV at 1e-15 S and 0.85 mV at 1e-17 S). These figures come from ``benches/run_deck.sh`` on copies of the deck with the gmin line removed or changed.
 
 .. list-table:: Case 4, extracted decoder, C from 110 to 100 with CP high
    :header-rows: 1
