@@ -180,3 +180,288 @@ proc tc::supply_ports {first_index} {
     incr index
     tc::label_port VNB pwell 0.1 0 0.3 0.1 $index inout ground
 }
+
+# Gate rows: columns of poly shared by an nfet row and a pfet strip, with
+# poly pads in one row between them. Heights in um.
+namespace eval tc {
+    variable row
+    array set row {
+        ndiff_bottom   0.275
+        ndiff_top      1.275
+        inv_ndiff_top  0.925
+        pad_y          1.55
+        pad_li_bottom  1.38
+        pad_li_top     1.765
+        tall_bottom    1.87
+        tall_top       3.00
+        mid_top        2.73
+        short_bottom   2.31
+        short_top      2.73
+        high_contact   2.37
+        spine_bottom   3.075
+        spine_top      3.225
+        riser_top      2.90
+        pin_stub       0.70
+    }
+    # met1 tracks on the routing grid of the platform
+    variable track
+    array set track {
+        T1 0.555
+        T2 0.925
+        T3 1.295
+        M  1.665
+        U  2.035
+        D  2.405
+    }
+    # centre distances, um
+    variable pitch
+    array set pitch {
+        padded       0.48
+        finger       0.43
+        contact_gate 0.215
+        contact_pad  0.24
+        riser_pad    0.34
+        break        0.56
+        edge         0.28
+        extension    0.325
+    }
+}
+
+# Expand one NAND line into row items: L fingers, the riser, three literal
+# columns, the CP foot and R fingers; flip puts the riser on the right
+proc tc::row_line {line literals left right flip} {
+    set items {}
+    set net D
+    for {set j 0} {$j < $left} {incr j} {
+        set net [expr {$net eq "D" ? "V" : "D"}]
+        set items [linsert $items 0 [list con [expr {$net eq "V" ? "V" : "D$line"}]] [list finger CP]]
+    }
+    lassign $literals first second third
+    lappend items [list riser D$line] [list literal $first] [list con V] [list literal $second] \
+        [list con D$line] [list literal $third] [list con V] [list foot CP] [list con D$line]
+    set net D
+    for {set j 0} {$j < $right} {incr j} {
+        set net [expr {$net eq "D" ? "V" : "D"}]
+        lappend items [list finger CP] [list con [expr {$net eq "V" ? "V" : "D$line"}]]
+    }
+    if {$flip} {
+        set items [lreverse $items]
+    }
+    return $items
+}
+
+# Expand one input inverter: output riser, input column, VPWR and VGND contact
+proc tc::row_inverter {bit flip} {
+    set items [list [list riser N$bit] [list inverter C$bit] [list con V]]
+    if {$flip} {
+        set items [lreverse $items]
+    }
+    return $items
+}
+
+# Join groups, sharing a VPWR contact where both ends have one and
+# breaking the diffusion elsewhere
+proc tc::row_join {groups} {
+    set items {}
+    foreach group $groups {
+        if {[llength $items] > 0} {
+            set last [lindex $items end]
+            set first [lindex $group 0]
+            if {[lindex $last 1] eq "V" && [lindex $first 1] eq "V" \
+                    && [lindex $last 0] eq "con" && [lindex $first 0] eq "con"} {
+                set group [lrange $group 1 end]
+            } else {
+                lappend items [list break]
+            }
+        }
+        lappend items {*}$group
+    }
+    return $items
+}
+
+proc tc::row_is_column {kind} {
+    return [expr {$kind in {literal inverter foot finger}}]
+}
+
+proc tc::row_is_padded {kind} {
+    return [expr {$kind in {literal inverter}}]
+}
+
+# Place the items from left to right; gaps maps an item index to extra
+# space before it. Returns the items with their x appended.
+proc tc::row_place {items {gaps {}}} {
+    variable pitch
+    set x $pitch(edge)
+    set placed {}
+    set previous {}
+    set last_column {}
+    set index 0
+    foreach item $items {
+        set kind [lindex $item 0]
+        if {$kind eq "break"} {
+            set previous $item
+            incr index
+            continue
+        }
+        if {$previous ne ""} {
+            set before [lindex $previous 0]
+            if {$before eq "break"} {
+                set step $pitch(break)
+            } else {
+                set column [expr {[tc::row_is_column $kind] ? $kind : $before}]
+                set contact [expr {[tc::row_is_column $kind] ? $before : $kind}]
+                if {[tc::row_is_padded $column] && $contact eq "riser"} {
+                    set step $pitch(riser_pad)
+                } elseif {[tc::row_is_padded $column]} {
+                    set step $pitch(contact_pad)
+                } else {
+                    set step $pitch(contact_gate)
+                }
+            }
+            set x [expr {$x + $step}]
+        }
+        if {[dict exists $gaps $index]} {
+            set x [expr {$x + [dict get $gaps $index]}]
+        }
+
+        # keep columns apart: padded or jogged neighbours need a wider pitch
+        if {[tc::row_is_column $kind] && $last_column ne ""} {
+            lassign $last_column other other_x
+            set need $pitch(padded)
+            if {$kind in {foot finger} && $other in {foot finger}} {
+                set need $pitch(finger)
+            }
+            if {$x - $other_x < $need - 1e-6} {
+                set x [expr {$other_x + $need}]
+            }
+        }
+        if {[tc::row_is_column $kind]} {
+            set last_column [list $kind $x]
+        }
+        lappend placed [list {*}$item [format %.3f $x]]
+        set previous $item
+        incr index
+    }
+    return $placed
+}
+
+# Vertical extent of the pfet diffusion of a column kind
+proc tc::row_pdiff_span {kind} {
+    variable row
+    switch -- $kind {
+        literal  {return [list $row(short_bottom) $row(short_top)]}
+        inverter {return [list $row(tall_bottom) $row(mid_top)]}
+        default  {return [list $row(tall_bottom) $row(tall_top)]}
+    }
+}
+
+# Pfet diffusion, contacts and their li along the placed row. Contacts next
+# to a padded column start high, clear of the pad and the stubs.
+proc tc::row_draw_pstrip {placed padded_fingers} {
+    variable row
+    variable pitch
+    set count [llength $placed]
+    set contacts {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $placed $i] kind net x
+        if {![tc::row_is_column $kind]} {
+            continue
+        }
+        lassign [tc::row_pdiff_span $kind] bottom top
+        set box_left {}
+        set box_right {}
+        foreach side {-1 1} {
+            set contact [lindex $placed [expr {$i + $side}]]
+            set cx [lindex $contact 2]
+            set beyond [lindex $placed [expr {$i + 2 * $side}]]
+            set far [expr {$cx + $side * 0.145}]
+            if {$beyond ne "" && [tc::row_is_column [lindex $beyond 0]] \
+                    && abs([lindex $beyond 2] - $cx) < 0.5} {
+                lassign [tc::row_pdiff_span [lindex $beyond 0]] other_bottom other_top
+                if {$top > $other_top + 1e-6 || $bottom < $other_bottom - 1e-6} {
+                    set far [expr {$x + $side * $pitch(extension)}]
+                }
+            }
+            if {$side < 0} {set box_left $far} else {set box_right $far}
+        }
+        tc::paint_box pdiff $box_left $bottom $box_right $top
+    }
+
+    # contacts take the overlap of their neighbours' diffusion
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $placed $i] kind net x
+        if {$kind ni {con riser}} {
+            continue
+        }
+        set bottom 0
+        set top 10
+        set high 0
+        foreach side {-1 1} {
+            set neighbour [lindex $placed [expr {$i + $side}]]
+            if {$neighbour eq "" || ![tc::row_is_column [lindex $neighbour 0]]} {
+                continue
+            }
+            lassign [tc::row_pdiff_span [lindex $neighbour 0]] span_bottom span_top
+            set bottom [expr {max($bottom, $span_bottom)}]
+            set top [expr {min($top, $span_top)}]
+            if {[tc::row_is_padded [lindex $neighbour 0]] || [lindex $neighbour 2] in $padded_fingers} {
+                set high 1
+            }
+        }
+        set y1 [expr {$bottom + 0.06}]
+        if {$high} {
+            set y1 [expr {max($y1, $row(high_contact))}]
+        }
+        set y2 [expr {$top - 0.06}]
+        tc::diff_contact pdc $x $y1 $y2
+        lappend contacts [list $kind $net $x $y1 $y2]
+    }
+    return $contacts
+}
+
+# Draw a poly pad on a column in the pad row, its li reaching up to track M
+proc tc::row_pad {x} {
+    variable row
+    tc::paint_box poly [expr {$x - 0.135}] [expr {$row(pad_y) - 0.165}] [expr {$x + 0.135}] [expr {$row(pad_y) + 0.165}]
+    tc::paint_box pc [expr {$x - 0.085}] [expr {$row(pad_y) - 0.085}] [expr {$x + 0.085}] [expr {$row(pad_y) + 0.085}]
+    tc::paint_box locali [expr {$x - 0.085}] $row(pad_li_bottom) [expr {$x + 0.085}] $row(pad_li_top)
+}
+
+# Draw a column of poly from y1 to y2
+proc tc::row_column {x y1 y2} {
+    tc::gate $x $y1 $y2
+}
+
+# Draw an li stub on a column from y1 to y2
+proc tc::row_stub {x y1 y2} {
+    tc::paint_box locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# Draw met1 segments, one per net and track, and refuse segments that
+# come closer than the met1 spacing
+proc tc::row_tracks {points} {
+    variable track
+    set segments {}
+    dict for {key xs} $points {
+        lassign $key name net
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - 0.145}]
+        set x2 [expr {[lindex $xs end] + 0.145}]
+        set y $track($name)
+        tc::paint_box metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+        foreach x $xs {
+            tc::mcon $x $y
+        }
+        lappend segments [list $name $x1 $x2 $net]
+    }
+    foreach a $segments {
+        foreach b $segments {
+            lassign $a name_a left_a right_a net_a
+            lassign $b name_b left_b right_b net_b
+            if {$name_a eq $name_b && $net_a ne $net_b && $left_b >= $left_a \
+                    && $left_b - $right_a < 0.14 - 1e-6} {
+                error "track $name_a: $net_a ends at $right_a and $net_b starts at $left_b, less than 0.14um apart"
+            }
+        }
+    }
+}

@@ -1,265 +1,203 @@
-# tc_bdec3_1 check-bit decoder
+# tc_bdec3_1 static check-bit decoder
 
-# vertical plan, um
-set ndiff_bottom 0.60
-set ndiff_top    1.12
-set pdiff_bottom 2.20
-set pdiff_top    2.82
-set inv_pdiff_top 2.62
-set runner_bottom 0.105
-set runner_top    0.255
-set foot_bus_bottom 0.255
-set foot_bus_top    0.425
-set spine_bottom 2.96
-set spine_top    3.11
-set ndc_bottom 0.675
-set ndc_top    1.045
-set pdc_bottom 2.26
-set pdc_top    2.76
-set inv_pdc_top 2.56
-set track(C2)  1.40
-set track(C1)  1.77
-set track(C1N) 2.14
-set track(C0N) 2.51
-set pin_track  0.925
-set pad_track  1.72
-
-set endcap 0.13
-set gate_pitch 0.42
-set pad_pitch 0.48
-set contact_to_gate 0.215
-set far_contact_to_gate 0.50
-set diff_end 0.145
-set diff_space 0.27
-
-set sites 0
-set cell tc_bdec3_1
-
-# stack order: pairs share the foot contact and differ in C0 only
-set pairs {{0 1} {3 2} {6 7} {5 4}}
-
-# term of bit j for output m: C_j when the bit is 0, C_j_N when it is 1
-proc term {m bit} {
-    if {($m >> $bit) & 1} {
-        return "C${bit}N"
-    }
-    return "C${bit}"
+# line order, literal bits from the riser (first, second, third), fingers
+# left and right of the literal columns, and whether the riser is on the right
+set lines {
+    {7 {0 2 1} 0 3 0}
+    {5 {0 2 1} 1 1 0}
+    {3 {2 0 1} 0 1 1}
+    {1 {0 2 1} 0 0 0}
+    {6 {2 0 1} 1 2 1}
+    {4 {0 2 1} 1 1 1}
+    {2 {0 2 1} 1 0 0}
+    {0 {0 2 1} 0 0 0}
 }
 
-# place every x position first, um
-set x 0.235
-set x_i0_vgnd [expr {$x + $diff_end}]
-set x_i0 [expr {$x_i0_vgnd + $contact_to_gate}]
-set x_i0_out [expr {$x_i0 + $contact_to_gate}]
-set x [expr {$x_i0_out + $diff_end + $diff_space}]
+# the input inverters sit between the fourth and the fifth line
+set inverters {{0 0} {2 1} {1 1}}
+set inverters_before 4
 
-set x_foot_f1 [expr {$x + $diff_end}]
-set x_foot_g1 [expr {$x_foot_f1 + $contact_to_gate}]
-set x_foot_vgnd [expr {$x_foot_g1 + 0.28}]
-set x_foot_g2 [expr {$x_foot_g1 + 0.56}]
-set x_foot_f2 [expr {$x_foot_g2 + $contact_to_gate}]
+# met1 track of each literal net
+array set net_track {
+    N0 U
+    C0 U
+    C2 M
+    C1 T3
+    N1 T2
+    N2 T1
+}
 
-set x_pin_c2 [expr {$x_foot_f2 + 0.42}]
-set x_pin_c1 [expr {$x_pin_c2 + 0.38}]
-
-set x_d [dict create]
-set x_column [dict create]
-set x_foot [list]
-set x [expr {$x_pin_c1 + 0.34 + 0.43}]
-set index 0
-foreach pair $pairs {
-    lassign $pair left right
-    if {$index == 2} {
-        # leave room for the C1 and C2 inverters between the halves
-        set x_i1 [expr {[dict get $x_d 2] + 1.205}]
-        set x_mid [expr {$x_i1 + 0.41}]
-        set x_i2 [expr {$x_i1 + 0.82}]
-        set x [expr {$x_i2 + 1.205}]
-    } elseif {$index > 0} {
-        set x [expr {$x + 0.86}]
+# Literal net that is high when the check part selects line m
+proc literal {m bit} {
+    if {($m >> $bit) & 1} {
+        return "N$bit"
     }
-    dict set x_d $left $x
-    set offset [expr {[term $left 0] eq "C0" ? $contact_to_gate : $far_contact_to_gate}]
-    set b0 [expr {$x + $offset}]
-    set b1 [expr {$b0 + ([term $left 0] eq "C0" ? $gate_pitch : $pad_pitch)}]
-    set b2 [expr {$b1 + $gate_pitch}]
-    set f [expr {$b2 + $contact_to_gate}]
-    set c2 [expr {$f + $contact_to_gate}]
-    set c1 [expr {$c2 + $gate_pitch}]
-    set c0 [expr {$c1 + ([term $right 0] eq "C0" ? $gate_pitch : $pad_pitch)}]
-    set offset [expr {[term $right 0] eq "C0" ? $contact_to_gate : $far_contact_to_gate}]
-    set x [expr {$c0 + $offset}]
-    dict set x_d $right $x
-    dict set x_column $left [list $b0 $b1 $b2]
-    dict set x_column $right [list $c0 $c1 $c2]
-    lappend x_foot $f
+    return "C$bit"
+}
+
+# expand and join the groups
+set groups {}
+set index 0
+foreach spec $lines {
+    if {$index == $inverters_before} {
+        foreach inverter $inverters {
+            lappend groups [tc::row_inverter {*}$inverter]
+        }
+    }
+    lassign $spec m bits left right flip
+    set nets {}
+    foreach bit $bits {
+        lappend nets [literal $m $bit]
+    }
+    lappend groups [tc::row_line $m $nets $left $right $flip]
     incr index
 }
-set x_last [expr {$x + 2 * $contact_to_gate + $diff_end + 0.135}]
-set sites [expr {int(ceil($x_last / $template::site_width - 1e-9))}]
+set items [tc::row_join $groups]
+
+# The N0 riser and the C0 inverter meet on track U, so leave room for the
+# two met1 segments to end apart.
+set gaps [dict create [lsearch -exact $items {inverter C0}] 0.09]
+set placed [tc::row_place $items $gaps]
 
 # start the cell
-tc::start_cell $cell $sites 56
-set width $tc::width
+set x_last [lindex $placed end 2]
+set sites [expr {int(ceil(($x_last + $tc::pitch(edge)) / $template::site_width - 1e-9))}]
+tc::start_cell tc_bdec3_1 $sites 56
 
-# input inverter for C0, next to the foot
-tc::paint_box ndiff [expr {$x_i0_vgnd - $diff_end}] $ndiff_bottom [expr {$x_i0_out + $diff_end}] $ndiff_top
-tc::paint_box pdiff [expr {$x_i0_vgnd - $diff_end}] $pdiff_bottom [expr {$x_i0_out + $diff_end}] $inv_pdiff_top
-tc::gate $x_i0 $runner_bottom [expr {$inv_pdiff_top + $endcap}]
-tc::diff_contact ndc $x_i0_vgnd $ndc_bottom $ndc_top
-tc::paint_box locali [expr {$x_i0_vgnd - 0.085}] 0 [expr {$x_i0_vgnd + 0.085}] $ndc_bottom
-tc::diff_contact pdc $x_i0_vgnd $pdc_bottom $inv_pdc_top
-tc::paint_box locali [expr {$x_i0_vgnd - 0.085}] $inv_pdc_top [expr {$x_i0_vgnd + 0.085}] $tc::height
-tc::diff_contact ndc $x_i0_out $ndc_bottom $ndc_top
-tc::diff_contact pdc $x_i0_out $pdc_bottom $inv_pdc_top
-tc::paint_box locali [expr {$x_i0_out - 0.085}] $ndc_top [expr {$x_i0_out + 0.085}] $pdc_bottom
-tc::poly_contact [expr {$x_i0 - 0.125}] $pad_track $x_i0
-tc::paint_box locali [expr {$x_i0 - 0.21}] 1.555 [expr {$x_i0 - 0.04}] 1.885
-tc::mcon $x_i0_out $track(C0N)
-
-# C0 runner along the bottom of the cell
-set x_runner_end [expr {max([lindex [dict get $x_column 0] 0], [lindex [dict get $x_column 2] 0], [lindex [dict get $x_column 6] 0], [lindex [dict get $x_column 4] 0]) + 0.075}]
-tc::paint_box poly [expr {$x_i0 - 0.075}] $runner_bottom $x_runner_end $runner_top
-
-# foot, two fingers, drains on the foot bus
-tc::paint_box ndiff [expr {$x_foot_f1 - $diff_end}] $ndiff_bottom [expr {$x_foot_f2 + $diff_end}] $ndiff_top
-foreach xg [list $x_foot_g1 $x_foot_g2] {
-    tc::gate $xg [expr {$ndiff_bottom - $endcap}] $spine_top
+# pins: the last column of each input net, and the second finger of the row for CP
+set pin_column [dict create]
+set fingers {}
+foreach item $placed {
+    lassign $item kind net x
+    if {$kind in {literal inverter}} {
+        dict set pin_column $net $x
+    }
+    if {$kind eq "finger"} {
+        lappend fingers $x
+    }
 }
-foreach xf [list $x_foot_f1 $x_foot_f2] {
-    tc::diff_contact ndc $xf $ndc_bottom $ndc_top horizontal
-    tc::paint_box locali [expr {$xf - 0.085}] $foot_bus_bottom [expr {$xf + 0.085}] $ndc_bottom
-}
-tc::diff_contact ndc $x_foot_vgnd $ndc_bottom $ndc_top
-tc::mcon $x_foot_vgnd 0.86
-tc::paint_box metal1 [expr {$x_foot_vgnd - 0.115}] 0 [expr {$x_foot_vgnd + 0.115}] 1.005
-tc::poly_contact [expr {$x_foot_g1 + 0.125}] $pad_track $x_foot_g1
-tc::paint_box locali [expr {$x_foot_g1 + 0.04}] 1.555 [expr {$x_foot_g1 + 0.21}] 1.885
+set cp_pin [lindex $fingers 1]
 
-# foot bus and CP spine
-set x_foot_last [lindex $x_foot end]
-tc::paint_box locali [expr {$x_foot_f1 - 0.165}] $foot_bus_bottom [expr {$x_foot_last + 0.165}] $foot_bus_top
-set x_spine_end [expr {[dict get $x_d 4] + $contact_to_gate + 0.075}]
-tc::paint_box poly [expr {$x_foot_g1 - 0.075}] $spine_bottom $x_spine_end $spine_top
+# pfet strip and its contacts
+set contacts [tc::row_draw_pstrip $placed [list $cp_pin]]
 
-# C1 and C2 pins
-foreach {name xp} [list C2 $x_pin_c2 C1 $x_pin_c1] {
-    tc::paint_box locali [expr {$xp - 0.085}] 0.80 [expr {$xp + 0.085}] [expr {$track($name) + 0.085}]
-    tc::mcon $xp $track($name)
-}
-
-# stacks, one pair at a time
-set bus_points [dict create C2 [list $x_pin_c2] C2N {} C1 [list $x_pin_c1] C1N {} C0N [list $x_i0_out]]
-set index 0
-foreach pair $pairs {
-    lassign $pair left right
-    set xl [dict get $x_d $left]
-    set xr [dict get $x_d $right]
-    set xf [lindex $x_foot $index]
-    tc::paint_box ndiff [expr {$xl - $diff_end}] $ndiff_bottom [expr {$xr + $diff_end}] $ndiff_top
-
-    # gates of both stacks
-    foreach m [list $left $right] {
-        lassign [dict get $x_column $m] g0 g1 g2
-        if {[term $m 0] eq "C0"} {
-            tc::gate $g0 $runner_bottom [expr {$ndiff_top + $endcap}]
-        } else {
-            tc::gate $g0 [expr {$ndiff_bottom - $endcap}] [expr {$track(C0N) + 0.165}]
-            tc::poly_contact $g0 $track(C0N)
-            tc::mcon $g0 $track(C0N)
-            dict lappend bus_points C0N $g0
+# poly columns, pads and spine
+set cp_columns {}
+foreach item $placed {
+    lassign $item kind net x
+    switch -- $kind {
+        literal {
+            tc::row_column $x [expr {$tc::row(ndiff_bottom) - 0.13}] [expr {$tc::row(short_top) + 0.13}]
+            tc::row_pad $x
         }
-        set name1 [term $m 1]
-        set y1 $track([string map {C1N C1N C1 C1} $name1])
-        tc::gate $g1 [expr {$ndiff_bottom - $endcap}] [expr {$y1 + 0.165}]
-        tc::poly_contact $g1 $y1
-        tc::mcon $g1 $y1
-        dict lappend bus_points $name1 $g1
-        tc::gate $g2 [expr {$ndiff_bottom - $endcap}] [expr {$track(C2) + 0.165}]
+        inverter {
+            tc::row_column $x [expr {$tc::row(ndiff_bottom) - 0.13}] [expr {$tc::row(mid_top) + 0.13}]
+            tc::row_pad $x
+        }
+        foot {
+            tc::row_column $x [expr {$tc::row(ndiff_bottom) - 0.13}] $tc::row(spine_bottom)
+            lappend cp_columns $x
+        }
+        finger {
+            if {$x == $cp_pin} {
+                tc::row_column $x $tc::row(pad_y) $tc::row(spine_bottom)
+                tc::row_pad $x
+            } else {
+                tc::row_column $x [expr {$tc::row(tall_bottom) - 0.13}] $tc::row(spine_bottom)
+            }
+            lappend cp_columns $x
+        }
+    }
+}
+set cp_columns [lsort -real $cp_columns]
+tc::paint_box poly [expr {[lindex $cp_columns 0] - 0.075}] $tc::row(spine_bottom) \
+    [expr {[lindex $cp_columns end] + 0.075}] $tc::row(spine_top)
+
+# nfet rows: a stack under each line and an nfet under each inverter
+set count [llength $placed]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $placed $i] kind net x
+    if {$kind ne "riser"} {
+        continue
     }
 
-    # shared bit-2 bar above the foot contact
-    lassign [dict get $x_column $left] g0 g1 l2
-    lassign [dict get $x_column $right] g0 g1 r2
-    tc::paint_box poly [expr {$l2 - 0.075}] [expr {$track(C2) - 0.165}] [expr {$r2 + 0.075}] [expr {$track(C2) + 0.165}]
-    tc::poly_contact $xf $track(C2)
-    tc::mcon $xf $track(C2)
-    dict lappend bus_points [term $left 2] $xf
-
-    # foot contact, down to the foot bus
-    tc::diff_contact ndc $xf $ndc_bottom $ndc_top horizontal
-    tc::paint_box locali [expr {$xf - 0.085}] $foot_bus_top [expr {$xf + 0.085}] $ndc_bottom
-
-    # output contacts
-    foreach xd [list $xl $xr] {
-        tc::diff_contact ndc $xd $ndc_bottom $ndc_top
+    # walk away from the riser to the VGND contact past the foot or the inverter
+    set side [expr {[tc::row_is_column [lindex $placed [expr {$i + 1}] 0]] \
+        && [lindex $placed [expr {$i + 1}] 0] in {literal inverter} ? 1 : -1}]
+    set j [expr {$i + $side}]
+    while {[lindex $placed $j 0] ni {foot inverter}} {
+        incr j $side
     }
-    incr index
+    set is_inverter [expr {[lindex $placed $j 0] eq "inverter"}]
+    set x_ground [lindex $placed [expr {$j + $side}] 2]
+    set top [expr {$is_inverter ? $tc::row(inv_ndiff_top) : $tc::row(ndiff_top)}]
+    tc::paint_box ndiff [expr {min($x, $x_ground) - 0.145}] $tc::row(ndiff_bottom) \
+        [expr {max($x, $x_ground) + 0.145}] $top
+
+    # output contact with its riser, and the VGND contact down to the rail
+    set y1 [expr {$tc::row(ndiff_bottom) + 0.06}]
+    tc::diff_contact ndc $x $y1 [expr {$top - 0.06}]
+    set ground_top [expr {$is_inverter ? $y1 + 0.17 : $top - 0.06}]
+    tc::diff_contact ndc $x_ground $y1 $ground_top
+    tc::row_stub $x_ground 0 $y1
+    set riser_top [expr {[string index $net 0] eq "D" ? $tc::row(riser_top) : $tc::row(high_contact) + 0.25}]
+    tc::row_stub $x [expr {$y1 - 0.08}] $riser_top
 }
 
-# precharge devices, one beside each output contact
-foreach m {0 1 2 3 4 5 6 7} {
-    set xd [dict get $x_d $m]
-    set toward [expr {$m in {0 3 6 5} ? -1 : 1}]
-    set xg [expr {$xd + $toward * $contact_to_gate}]
-    set xs [expr {$xd + 2 * $toward * $contact_to_gate}]
-    tc::paint_box pdiff [expr {min($xd, $xs) - $diff_end}] $pdiff_bottom [expr {max($xd, $xs) + $diff_end}] $pdiff_top
-    tc::gate $xg [expr {$pdiff_bottom - $endcap}] $spine_top
-    tc::diff_contact pdc $xd $pdc_bottom $pdc_top
-    tc::diff_contact pdc $xs $pdc_bottom $pdc_top
-    tc::paint_box locali [expr {$xs - 0.085}] $pdc_top [expr {$xs + 0.085}] $tc::height
-    tc::paint_box locali [expr {$xd - 0.085}] $ndc_top [expr {$xd + 0.085}] $pdc_bottom
+# VPWR contacts up to the rail
+foreach contact $contacts {
+    lassign $contact kind net x y1 y2
+    if {$net eq "V"} {
+        tc::row_stub $x $y2 $tc::height
+    }
 }
 
-# C1 and C2 inverters between the halves
-set x_i1_out [expr {$x_i1 - $contact_to_gate}]
-set x_i2_out [expr {$x_i2 + $contact_to_gate}]
-tc::paint_box ndiff [expr {$x_i1_out - $diff_end}] $ndiff_bottom [expr {$x_i2_out + $diff_end}] $ndiff_top
-tc::paint_box pdiff [expr {$x_i1_out - $diff_end}] $pdiff_bottom [expr {$x_i2_out + $diff_end}] $inv_pdiff_top
-foreach xg [list $x_i1 $x_i2] {
-    tc::gate $xg [expr {$ndiff_bottom - $endcap}] [expr {$inv_pdiff_top + $endcap}]
+# connect every padded column and inverter output to its net's track
+set points [dict create]
+foreach item $placed {
+    lassign $item kind net x
+    if {$kind in {literal inverter}} {
+        set name $net_track($net)
+        set y $tc::track($name)
+        if {$name eq "U"} {
+            tc::row_stub $x $tc::row(pad_li_top) [expr {$y + 0.085}]
+        } elseif {$name ne "M"} {
+            tc::row_stub $x [expr {$y - 0.085}] $tc::row(pad_li_bottom)
+        }
+        dict lappend points [list $name $net] $x
+    } elseif {$kind eq "riser" && [string index $net 0] eq "N"} {
+        dict lappend points [list $net_track($net) $net] $x
+    } elseif {$kind in {riser con} && [string index $net 0] eq "D"} {
+        dict lappend points [list D $net] $x
+    }
 }
-foreach xo [list $x_i1_out $x_i2_out] {
-    tc::diff_contact ndc $xo $ndc_bottom $ndc_top
-    tc::diff_contact pdc $xo $pdc_bottom $inv_pdc_top
-    tc::paint_box locali [expr {$xo - 0.085}] $ndc_top [expr {$xo + 0.085}] $pdc_bottom
-}
-tc::diff_contact ndc $x_mid $ndc_bottom $ndc_top horizontal
-tc::mcon $x_mid 0.86
-tc::paint_box metal1 [expr {$x_mid - 0.115}] 0 [expr {$x_mid + 0.115}] 1.005
-tc::diff_contact pdc $x_mid $pdc_bottom $inv_pdc_top
-tc::paint_box locali [expr {$x_mid - 0.085}] $inv_pdc_top [expr {$x_mid + 0.085}] $tc::height
-tc::poly_contact [expr {$x_i1 + 0.125}] $track(C1) $x_i1
-tc::mcon [expr {$x_i1 + 0.125}] $track(C1)
-dict lappend bus_points C1 [expr {$x_i1 + 0.125}]
-tc::poly_contact [expr {$x_i2 - 0.215}] $track(C2) $x_i2
-tc::mcon [expr {$x_i2 - 0.215}] $track(C2)
-dict lappend bus_points C2 [expr {$x_i2 - 0.215}]
-tc::mcon $x_i1_out $track(C1N)
-dict lappend bus_points C1N $x_i1_out
-tc::mcon $x_i2_out $track(C2)
-dict lappend bus_points C2N $x_i2_out
+tc::row_tracks $points
 
-# met1 buses
-foreach name {C2 C2N C1 C1N C0N} {
-    set points [lsort -real [dict get $bus_points $name]]
-    set y $track([string map {C2N C2} $name])
-    tc::met1_bus $y [lindex $points 0] [lindex $points end]
+# input pins reach down to the free tracks below the pads
+foreach net {C0 C1 C2} {
+    set x [dict get $pin_column $net]
+    tc::row_stub $x $tc::row(pin_stub) $tc::row(pad_li_bottom)
 }
 
 # ports
 set index 1
-foreach {name x1 y1 x2 y2} [list \
-    C0 [expr {$x_i0 - 0.21}] 1.555 [expr {$x_i0 - 0.04}] 1.885 \
-    C1 [expr {$x_pin_c1 - 0.085}] 0.80 [expr {$x_pin_c1 + 0.085}] 1.10 \
-    C2 [expr {$x_pin_c2 - 0.085}] 0.80 [expr {$x_pin_c2 + 0.085}] 1.10 \
-    CP [expr {$x_foot_g1 + 0.04}] 1.555 [expr {$x_foot_g1 + 0.21}] 1.885] {
-    tc::label_port $name $template::pin_layer $x1 $y1 $x2 $y2 $index input signal
+foreach net {C0 C1 C2} {
+    set x [dict get $pin_column $net]
+    tc::label_port $net $template::pin_layer [expr {$x - 0.085}] $tc::row(pin_stub) \
+        [expr {$x + 0.085}] $tc::row(pad_li_top) $index input signal
     incr index
 }
+tc::label_port CP $template::pin_layer [expr {$cp_pin - 0.085}] $tc::row(pad_li_bottom) \
+    [expr {$cp_pin + 0.085}] $tc::row(pad_li_top) $index input signal
+incr index
 foreach m {0 1 2 3 4 5 6 7} {
-    set xd [dict get $x_d $m]
-    tc::label_port D$m $template::pin_layer [expr {$xd - 0.085}] 0.80 [expr {$xd + 0.085}] 1.10 $index output signal
+    foreach item $placed {
+        lassign $item kind net x
+        if {$kind eq "riser" && $net eq "D$m"} {
+            tc::label_port D$m $template::pin_layer [expr {$x - 0.085}] [expr {$tc::row(riser_top) - 0.35}] \
+                [expr {$x + 0.085}] $tc::row(riser_top) $index output signal
+        }
+    }
     incr index
 }
 tc::supply_ports $index
