@@ -2,8 +2,9 @@
 PYTHON ?= python3
 TALLYCHECK = $(PYTHON) -m tallycheck
 SIGNOFF_CONFIG = signoff/tallycheck.toml
+NETLIST ?= build/extracted/tc_bdec3_1.spice
 
-.PHONY: all template netlist layout abstract extract views test unit signoff clean
+.PHONY: all template netlist layout abstract extract views kit-compare hold-sweep stuck-on studies test unit signoff clean
 
 all: views
 
@@ -25,15 +26,27 @@ extract: netlist layout
 # every listed cell's views into build/
 views: netlist abstract extract
 
+# decoder studies on $(NETLIST)
+kit-compare:
+	$(TALLYCHECK) kit-compare --netlist $(NETLIST)
+
+hold-sweep:
+	$(TALLYCHECK) hold-sweep --netlist $(NETLIST)
+
+stuck-on:
+	$(TALLYCHECK) stuck-on --netlist $(NETLIST)
+
+studies: kit-compare hold-sweep stuck-on
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
-# the tests: views, unit tests and sign-off, each stage timed
+# the tests: views, studies, unit tests and sign-off, each stage timed
 test:
-	@for stage in views unit signoff; do \
+	@for stage in views studies unit signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed before its cells were drawn. That review looked for failures in ordinary operation, at the limits and mode changes, and in the budgets, and a feasibility run of the flow added three findings of its own. A second review came back to the decoder, the threshold module and the wrapper while the decoder was being drawn. This page gives each finding with its fix and the test or run that covers it, and you can repeat every figure with the run named beside it.
+The plan of the library was reviewed before its cells were drawn. That review looked for failures in ordinary operation, at the limits and mode changes, and in the budgets, and a feasibility run of the flow added three findings of its own. A second review came back to the decoder, the threshold module and the wrapper while the first decoder was being drawn, and a third set of findings (rows 20 to 30) followed once that precharged decoder had been measured. They led to the static decoder that the library has now. This page gives each finding with its fix and the test or run that covers it, and you can repeat every figure with the run named beside it.
 
-Only the check-bit decoder tc_bdec3_1 exists so far, as a schematic, a layout, a LEF abstract and a Verilog model. Sign-off passes drc, abutment, lvs, pex, lef and original on it, and the decoder_hold row of the specification. Every other test named below comes with the part that it tests, and until then that part has a row in the pending list.
+Only the check-bit decoder tc_bdec3_1 exists so far, as a schematic, a layout, a LEF abstract and a Verilog model. Sign-off passes drc, abutment, lvs, pex, lef, original and logic on it, and the decoder_hold row of the specification. Every other test named below comes with the part that it tests, and until then that part has a row in the pending list.
 
 First review
 ------------
@@ -52,8 +52,8 @@ The figures in this table are the review's own, from "Design review of the tally
    * - 7
      - With CP high a change of C discharges a second D line, which cannot recover, so a combinational view of the decoder is false.
      - medium
-     - CP is the timing pin and C is constrained against CP. The second review's case 4 moves the hold to the falling edge. The logic check gets its own vectors, which change C only while CP is low.
-     - to come with the decoder's Liberty view and vectors. Until then sign-off's logic check on tc_bdec3_1 fails in just this way.
+     - First fixed by timing C against CP. The static decoder (row 20) removes the case, because a change of C with CP high moves the low line to the new code, so the Liberty view is combinational from every input.
+     - sign-off logic on tc_bdec3_1 with its default vectors, which change C while CP is high, and benches/decoder_c_change.sp below
    * - 8
      - The threshold module starts each evaluation from the all-high precharge state, where N floats (I pin high, W = 0) or sits on R (I pin low, W = 1).
      - medium
@@ -128,8 +128,8 @@ Second review
      - Status
    * - 1
      - A non-code word stalls the link with CP high. The unselected D lines leak low until the modules' pull-ups conduct, the verdict passes slowly through 10 or 01, and the word is acknowledged.
-     - decoder_hold bench, below. The droop stays under 1.5 mV at tt_025C_1v80 and ss_100C_1v60 but reaches 708 mV at sf and 25 C.
-     - Open and listed. The row is met at the sign-off corners, but the case holds at sf. One fix is a keeper on each D line, a weak pfet driven by an inverter from the line, but the drawn floorplan has 11 spare sites, fewer than eight inverters and long keepers need. The other is a wrapper that takes the verdict once, when EVAL rises, and blocks DONE until REQ falls if it was not valid. The fix is chosen and reviewed before it is built. The wrapper bench will hold stalled non-code words with W > m until the leakage settles at ss and 100 C.
+     - decoder_hold on the precharged decoder, below. The droop stayed under 1.5 mV at tt_025C_1v80 and ss_100C_1v60 but reached 708 mV at sf and 25 C.
+     - Fixed by the static decoder (row 20). Every unselected line is now driven by a literal pfet, and the hold sweep below finds every line within 0.001 mV of VPWR at all 16 corner points.
    * - 2
      - tc_dly_1 keeps its output high for about 0.5 ns after its input falls, so after a CP low phase shorter than that every stage of the line sees CP and its own delay high, and EVAL rises at once.
      - none, tc_dly_1 is not built
@@ -140,14 +140,187 @@ Second review
      - Holds for the plan. The delay line is sized for the slowest verdict with N - R and the comparator offset at their worst-case values (the 4.5 sigma bound of the module), and delay_margin_ns is measured so at each corner.
    * - 4
      - C launched by CP rising changes 0.4 ns later, which a hold against CP rising allows. From 110 to 100 with CP high, D3 falls as well and D1 stays low.
-     - Transient of the extracted decoder at tt_025C_1v80 (benches/decoder_c_change.sp), below. D3 falls 0.17 ns after C changes, and D1 and D3 stay low until CP falls.
-     - Holds for the plan. In the decoder's Liberty view C has setup against CP rising (setup_rising) and hold against CP falling (hold_falling). If sign-off cannot check that hold, it is listed with a 'tool:' reason and the smallest own check stands in.
+     - benches/decoder_c_change.sp on both decoders, below. On the precharged decoder D1 and D3 both stayed low until CP fell.
+     - Removed by the static decoder. D1 returns high 0.12 ns after C1 falls at tt_025C_1v80 and only D3 stays low, so the Liberty view times C to D as combinational arcs.
    * - 5
      - DONE is set by VALID & EVAL, and VALID comes through tc_xor2_1, but delay_margin compares EVAL with Q0 and Q1.
      - none, the wrapper is not built
      - Holds for the plan. delay_margin_ns is taken at the inputs of the AND that feeds DONE, as the rise of EVAL less the last settling of VALID, and must be at least 0.1 ns.
 
-The decoder_hold bench holds CP high and finds, for each of the eight codes, the DC operating point of the decoder. The unselected lines float, so that point is the level to which a stall of unlimited length settles. The bench prints droop_mv, VPWR less the lowest unselected line over all codes, which must be at most 100 mV, because the modules' pull-up on a line starts to conduct at about 0.1 V below VPWR. worst_code is C2 C1 C0 read as a binary number.
+The decoder after it was measured
+---------------------------------
+
+The first decoder, the precharged design of the checker paper, was measured with a stall of CP, and a half keeper on each line was studied and dropped for a static decoder. The failing cases and figures in this table are those of "Design review of the tallycheck plan", section "The decoder after it was drawn", and were not run again here unless the last column gives a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A non-code word stalls the link with CP high. An unselected line of the precharged decoder is held by its charge alone and settles 708 mV below VPWR at sf and 25 C, so the modules' pull-up on it conducts and the stalled verdict drifts to 01 or 10, which the wrapper acknowledges.
+     - high
+     - The static decoder. Each output is a four-input NAND of CP and its three literals, so every unselected line is driven high by a literal pfet.
+     - the hold sweep below (``make hold-sweep``, 16 corner points) and decoder_hold under sign-off at tt and ss. The wrapper bench's stalled words at ss and sf are planned (pending rows planned:bench:wrapper and planned:case:wrapper_corner_sweep).
+   * - 21
+     - A half keeper against a short CP low phase: with a zero-delay sender and receiver CP is low for about 0.6 ns, D7 (about 95 fF) reaches only 0.67 V at tt, and the keeper then holds it there or restores it too late, so 1111110/001 reads 00.
+     - high
+     - No keeper. Every line must rise from 0 to 90% of VPWR within 0.6 ns of CP falling at ss_100C_1v60, with 10 fF plus 13 fF per pull-up unit on it, so the precharge pfet of each line is sized for its load.
+     - ``make kit-compare``, precharge to 90% with the line loads, below (539 ps at most). The wrapper bench with a zero-delay sender and receiver is planned (planned:bench:wrapper).
+   * - 22
+     - The matched delay is checked at tt and ss at 100 C, but the comparator's least overdrive is at ss and -40 C, where a stand-in comparator took 4.94 ns against 0.69 ns for a 20-inverter line. A margin rule of 4.5 sigma plus offset also allows no overdrive at all.
+     - high
+     - The module's margin must exceed 4.5 sigma plus offset plus a residual overdrive, the delay line is sized for that residual at the slowest corner, and the wrapper bench is repeated at ff, sf, fs and ss at -40 C.
+     - planned: the sizing study's residual (planned:case:residual_overdrive) and the wrapper corner sweep (planned:case:wrapper_corner_sweep)
+   * - 23
+     - The smallest useful half keeper (W 0.42, L 2 um) slows evaluation by 12 to 19% over the corners, and its 24 long devices need 61 to 92 sites against 56.
+     - medium
+     - No keeper. The literal pfets hold the lines with no contention, and the static decoder is 55 sites wide.
+     - ``make kit-compare``, CP to D against the kit's gates, below, and sign-off drc between taps
+   * - 24
+     - A device that holds a line stuck on (a keeper, or in the static decoder a literal pfet) leaves the selected line at 38 to 102 mV, which weakens pm_m by 10 to 20% and lets 1111110/000 read 10.
+     - medium
+     - The fault campaign adds stuck-on and stuck-open literal pfets with their detecting words and lists the misses.
+     - planned (planned:study:fault_injection)
+   * - 25
+     - An operating point of a hold bench with a keeper loop returns the loop's trip point (875 mV of droop at ss, -40 C and 1.6 V) instead of the state that a stall reaches from precharge.
+     - medium
+     - A hold bench starts from the precharged state. decoder_hold now runs a transient with CP low and then high for each code, and fails unless the lowest unselected line has settled.
+     - decoder_hold and its stand-in tests in tests/test_benches.py, one of which droops without settling and must fail
+   * - 26
+     - A stack nfet stuck on (Appendix A.1, item 8), the C0 device of D2 with C = 100: a literal pfet as strong as the stack holds D2 at 1.14 V at tt, so the second low line that the checker paper relies on never appears, and through a shared tree node the selected D3 rises to 0.47 V.
+     - high
+     - Literal pfets of minimum width (0.42 um) against a stack of 1.0 um, and no node shared between stacks.
+     - the stuck-on run below: D2 falls to 268 mV at tt_025C_1v80 and 290 mV at ss_100C_1v60, and D3 stays at 0 mV. The fault campaign with its escapes is planned (planned:study:fault_injection).
+   * - 27
+     - With a static pull-up, more of the appendix's faults go unseen than the eight stuck-open precharge pfets: CP stuck at 1 (item 4), the VPWR to CP bridge of Table 4, a stuck-on foot and the 24 stuck-open literal pfets. Each leaves every evaluated line correct once its code has changed.
+     - medium
+     - The fault campaign lists them as undetectable with that reason.
+     - planned (planned:study:fault_injection names them)
+   * - 28
+     - A stuck-on pull-up holds its line at 1. For D0 and D1 the verdict is then undecided: with W = 1 the module whose I pin is low sits exactly at R, and with W = 0 the other floats.
+     - medium
+     - The module makes both states decisive (for example pm_I a little under one unit), or the sizing study shows how they fall and the campaign lists the misses.
+     - planned (planned:case:stuck_high_line)
+   * - 29
+     - "At most the delay of eight nand4_1" fails for a 0.52 um stack: 271 ps against 229 ps with CP on pin A at 20 fF and tt.
+     - medium
+     - Stacks of at least 0.65 um (the cell has 1.0 um), and the kit's gates take CP on pin D, the bottom of their stack as in the cell.
+     - ``make kit-compare``, below: 272 ps against 282 ps at tt_025C_1v80 and 479 ps against 489 ps at ss_100C_1v60
+   * - 30
+     - The stall checks ran only at ss, where the precharged decoder passed (1.43 mV), while it failed at sf and 25 C.
+     - medium
+     - decoder_hold starts from precharge, and the project's sweep covers tt, ss, ff, sf and fs at -40, 25 and 100 C. The wrapper's stalled words also run at sf and 25 C.
+     - the hold sweep below; the wrapper at sf is planned (planned:case:wrapper_corner_sweep)
+
+Runs on the static decoder
+--------------------------
+
+``make hold-sweep`` runs benches/decoder_hold.sp on the netlist from ``signoff extract signoff/tallycheck.toml tc_bdec3_1`` at 16 corner points, one ngspice process for each. For every code the bench holds CP low, raises it, runs into the stall until the lines have settled, and reports VPWR less the lowest unselected line. The limit is 100 mV at every point, because the modules' pull-up on a line starts to conduct at about 0.1 V below VPWR.
+
+.. list-table:: decoder_hold on the extracted static decoder (``make hold-sweep``)
+   :header-rows: 1
+
+   * - Process
+     - Temperature
+     - Supply
+     - droop_mv
+   * - tt
+     - -40 C
+     - 1.80 V
+     - 7.1e-09
+   * - tt
+     - 25 C
+     - 1.80 V
+     - 1.9e-06
+   * - tt
+     - 100 C
+     - 1.80 V
+     - 0.00015
+   * - ss
+     - -40 C
+     - 1.80 V
+     - 3.9e-09
+   * - ss
+     - 25 C
+     - 1.80 V
+     - 2.2e-07
+   * - ss
+     - 100 C
+     - 1.80 V
+     - 7.5e-05
+   * - ff
+     - -40 C
+     - 1.80 V
+     - 8.1e-08
+   * - ff
+     - 25 C
+     - 1.80 V
+     - 1.4e-05
+   * - ff
+     - 100 C
+     - 1.80 V
+     - 0.00057
+   * - sf
+     - -40 C
+     - 1.80 V
+     - 5.4e-08
+   * - sf
+     - 25 C
+     - 1.80 V
+     - 1.1e-05
+   * - sf
+     - 100 C
+     - 1.80 V
+     - 0.00055
+   * - fs
+     - -40 C
+     - 1.80 V
+     - 3.1e-09
+   * - fs
+     - 25 C
+     - 1.80 V
+     - 3.3e-07
+   * - fs
+     - 100 C
+     - 1.80 V
+     - 6.5e-05
+   * - ss
+     - 100 C
+     - 1.60 V
+     - 8.3e-05
+
+The lines are driven, so the droop is the drop of a literal pfet's on-resistance against the leakage of its stack, at most 0.00057 mV at ff and 100 C. worst_code and worst_line, which the bench also prints, are ties at that level and tell nothing here.
+
+The stuck-on run of row 26 ties the gate of the C0 nfet of D2 (the device between D2 and S2_1) to VPWR in a copy of the extracted netlist, holds CP high with C = 100 and finds the operating point (``python3 -m tallycheck stuck-on``, which writes the copy and runs benches/decoder_stuck_on.sp).
+
+.. list-table:: Row 26, C0 nfet of D2 stuck on, C = 100
+   :header-rows: 1
+
+   * - Line
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - D2, the faulty line
+     - 268 mV
+     - 290 mV
+   * - D3, the selected line
+     - 0.002 mV
+     - 0.021 mV
+
+The same C change as case 4 (``benches/run_deck.sh benches/decoder_c_change.sp tt 25 1.8 build/extracted/tc_bdec3_1.spice``, and ``ss 100 1.6``) now moves the low line. D1 falls at 2.082 ns, C1 falls at 2.425 ns, D1 is back above half supply at 2.546 ns and D3 falls at 2.633 ns (2.123, 2.595 and 2.731 ns at ss_100C_1v60). While they cross, the other lines dip by 55 mV at most at tt_025C_1v80 and 56 mV at ss_100C_1v60.
+
+Runs on the precharged decoder
+------------------------------
+
+The figures below were measured on the first decoder, whose schematic, layout and benches are in commit 53aa02f. You can repeat them from a checkout of that commit, with the commands given.
+
+The decoder_hold bench of that commit held CP high and found, for each of the eight codes, the DC operating point of the decoder. The unselected lines floated, so that point was the level to which a stall of unlimited length settles. The bench printed droop_mv, VPWR less the lowest unselected line over all codes, which must be at most 100 mV, because the modules' pull-up on a line starts to conduct at about 0.1 V below VPWR. worst_code is C2 C1 C0 read as a binary number.
+
+The decoder_hold bench of today, which starts each code from the precharged state, reads 708.2 mV at sf and 25 C and 0.85 mV at tt and 25 C on the extracted netlist of that commit, as the operating point did (``benches/run_deck.sh benches/decoder_hold.sp sf 25 1.8 NETLIST`` with the netlist of commit 53aa02f).
 
 .. list-table:: decoder_hold
    :header-rows: 1
@@ -187,7 +360,7 @@ The decoder_hold bench holds CP high and finds, for each of the eight codes, the
 
 At sf and 25 C the worst line of the extracted decoder (D1 with C = 010) falls 0.1 V below VPWR 0.51 ms after CP rises, and it settles at 1.089 V within 20 ms, within 3 mV of the operating point that decoder_hold finds there (``benches/run_deck.sh benches/decoder_hold_tran.sp sf 25 1.8 build/extracted/tc_bdec3_1.spice``). At -40 C the operating point is not resolved, because the leakage is so small that the figure moves by up to 1 V with the solver's tolerances (the same deck with other gmin, abstol and reltol settings, run while the bench was written and not kept).
 
-Note that ngspice's default gmin puts 1 pS across every junction, about forty times the leakage of a held line at tt and 25 C. With it the same bench reads 451 mV at tt_025C_1v80 on the extracted netlist. The deck therefore sets gmin to 1e-17 S, where the figure no longer moves (0.87 mV at 1e-15 S and 0.85 mV at 1e-17 S). These figures come from ``benches/run_deck.sh`` on copies of the deck with the gmin line removed or changed.
+ngspice's default gmin puts 1 pS across every junction, about forty times the leakage of a held line at tt and 25 C. With it the same bench reads 451 mV at tt_025C_1v80 on the extracted netlist. The deck therefore sets gmin to 1e-17 S, as decoder_hold still does, where the figure no longer moves (0.87 mV at 1e-15 S and 0.85 mV at 1e-17 S). These figures come from ``benches/run_deck.sh`` on copies of the deck with the gmin line removed or changed.
 
 .. list-table:: Case 4, extracted decoder, C from 110 to 100 with CP high
    :header-rows: 1

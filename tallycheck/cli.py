@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from tallycheck import config
+from tallycheck import config, measure, studies
 
 
 def run_template(args):
@@ -35,6 +35,18 @@ def run_cells(args):
     print("\n".join(config.listed_cells()))
 
 
+def run_kit_compare(args):
+    studies.kit_compare(args.netlist, args.workers)
+
+
+def run_hold_sweep(args):
+    studies.hold_sweep(args.netlist, args.workers)
+
+
+def run_stuck_on(args):
+    studies.stuck_on(args.netlist, args.workers)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tallycheck")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -57,10 +69,20 @@ def main(argv=None):
     step = steps.add_parser("cells", help="print the listed cells")
     step.set_defaults(func=run_cells)
 
+    for name, func, text in (
+        ("kit-compare", run_kit_compare, "tc_bdec3_1 against the kit's gates at tt and ss"),
+        ("hold-sweep", run_hold_sweep, "decoder_hold.sp over 16 corners"),
+        ("stuck-on", run_stuck_on, "tc_bdec3_1 with the C0 nfet of D2 stuck on, at tt and ss"),
+    ):
+        step = steps.add_parser(name, help=text)
+        step.add_argument("--netlist", default=None, help="default: build/extracted/tc_bdec3_1.spice")
+        step.add_argument("--workers", type=int, default=None, help="default: the number of CPUs")
+        step.set_defaults(func=func)
+
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except config.ConfigError as error:
+    except (config.ConfigError, measure.MeasureError, studies.StudyError) as error:
         print(f"tallycheck: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,4 +1,4 @@
-"""Bench deck tests on stand-in cells."""
+"""Bench deck and study tests on stand-in cells."""
 
 import re
 import shutil
@@ -7,29 +7,35 @@ from pathlib import Path
 
 import pytest
 
+from conftest import project_build
+from tallycheck import cli, studies
+
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
 HOLD_DECK = ROOT / "benches" / "decoder_hold.sp"
 VDD = 1.8
 PORTS = "C0 C1 C2 CP D0 D1 D2 D3 D4 D5 D6 D7 VPWR VGND VPB VNB"
 
 
-def stand_in(droops):
-    """A decoder whose lines sit at exact levels: the selected line at 0 V,
-    and line m below VPWR by droops[(code, m)] volts."""
+def stand_in(droops, ports=PORTS):
+    """A decoder whose selected line falls while CP is high and whose line m sits
+    below VPWR by droops[(code, m)], a number of volts or an expression in time."""
     lines = [
         "* stand-in decoder for the decoder_hold bench test",
-        f".subckt tc_bdec3_1 {PORTS}",
+        f".subckt tc_bdec3_1 {ports}",
         "bcode code 0 v = (v(C0) > 0.5 * v(VPWR)) + 2 * (v(C1) > 0.5 * v(VPWR))"
         " + 4 * (v(C2) > 0.5 * v(VPWR))",
         "rcode code 0 1meg",
+        "bcp high 0 v = v(CP) > 0.5 * v(VPWR)",
+        "rcp high 0 1meg",
     ]
     for line in range(8):
         selected = 7 - line
         terms = " + ".join(
-            f"((v(code) > {code - 0.5}) && (v(code) < {code + 0.5})) * {droop}"
+            f"((v(code) > {code - 0.5}) && (v(code) < {code + 0.5})) * ({droop})"
             for (code, droop_line), droop in droops.items() if droop_line == line) or "0"
-        lines.append(f"b{line} D{line} 0 v = ((v(code) > {selected - 0.5}) && (v(code) < {selected + 0.5}))"
-                     f" ? 0 : v(VPWR) - ({terms})")
+        lines.append(f"b{line} D{line} 0 v = ((v(code) > {selected - 0.5}) && (v(code) < {selected + 0.5})"
+                     f" && (v(high) > 0.5)) ? 0 : v(VPWR) - ({terms})")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -46,9 +52,11 @@ def run_hold(tmp_path, cell_text):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
                             text=True, stdin=subprocess.DEVNULL, timeout=120)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    print(f"decoder_hold on stand-in: {figures}")
+    print(f"decoder_hold on stand-in: exit {result.returncode}, {figures}")
     return result, figures
 
+
+# decoder_hold.sp
 
 @pytest.mark.parametrize("droops, expected_mv, expected_code, expected_line", [
     ({(2, 3): 0.050, (2, 6): 0.020}, 50, 2, 3),
@@ -58,6 +66,7 @@ def run_hold(tmp_path, cell_text):
 ])
 def test_lowest_unselected_line(tmp_path, droops, expected_mv, expected_code, expected_line):
     result, figures = run_hold(tmp_path, stand_in(droops))
+    assert result.returncode == 0
     assert float(figures["droop_mv"]) == pytest.approx(expected_mv, abs=0.01)
     assert int(float(figures["worst_code"])) == expected_code
     assert int(float(figures["worst_line"])) == expected_line
@@ -66,6 +75,36 @@ def test_lowest_unselected_line(tmp_path, droops, expected_mv, expected_code, ex
 def test_selected_line_is_not_counted(tmp_path):
     result, figures = run_hold(tmp_path, stand_in({}))
     assert float(figures["droop_mv"]) == pytest.approx(0, abs=0.01)
+
+
+def test_line_that_settles_within_the_stall_passes(tmp_path):
+    # D3 droops toward 60 mV with a time constant of 1 s after CP rises
+    result, figures = run_hold(tmp_path, stand_in({(5, 3): "0.06 * (1 - exp(-time))"}))
+    assert result.returncode == 0
+    assert float(figures["droop_mv"]) == pytest.approx(60, abs=0.01)
+    assert int(float(figures["worst_line"])) == 3
+
+
+def test_line_still_drooping_fails(tmp_path):
+    # D3 droops by 5 mV a decade for ever, 45 mV at the end of the stall
+    result, figures = run_hold(tmp_path, stand_in({(5, 3): "0.005 * log10(1 + time / 1e-6)"}))
+    assert "droop_mv" not in figures
+    assert result.returncode != 0
+    assert re.search(r"code 5 has not settled as D3 moved 5\.0\d* mV", result.stdout)
+
+
+def test_selected_line_that_stays_high_fails(tmp_path):
+    text = stand_in({}).replace("&& (v(high) > 0.5)", "&& (v(high) > 2)")
+    result, figures = run_hold(tmp_path, text)
+    assert "droop_mv" not in figures
+    assert "leaves the selected line" in result.stdout
+
+
+def test_lines_not_precharged_fail(tmp_path):
+    text = stand_in({}).replace(" && (v(high) > 0.5)", "")
+    result, figures = run_hold(tmp_path, text)
+    assert "droop_mv" not in figures
+    assert "not precharged" in result.stdout
 
 
 def test_missing_cell_fails(tmp_path):
@@ -78,3 +117,147 @@ def test_garbled_cell_fails(tmp_path):
     text = stand_in({}).replace(f".subckt tc_bdec3_1 {PORTS}", ".subckt tc_bdec3_1 C0 C1 C2 CP")
     result, figures = run_hold(tmp_path, text)
     assert "droop_mv" not in figures
+
+
+# runners on a stand-in kit
+
+@pytest.fixture
+def standin_kit(tmp_path, monkeypatch):
+    """A kit folder with the stand-in cells and an empty model library, and a build folder of the test's own."""
+    kit = tmp_path / "pdk"
+    for source, relative in (
+        (CASES / "standin_models.spice", studies.MODELS),
+        (CASES / "standin_sc_hd.spice", studies.KIT_CELLS),
+    ):
+        (kit / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, kit / relative)
+    (kit / studies.KIT_INIT).parent.mkdir(parents=True)
+    (kit / studies.KIT_INIT).write_text("* stand-in start-up file\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    with project_build(tmp_path / "build"):
+        yield tmp_path
+
+
+def decoder_from_gates(path, pull_up="2k", ports=PORTS):
+    """tc_bdec3_1 built like the kit reference, with the lines pulled up through pull_up."""
+    text = (ROOT / studies.KIT_REFERENCE).read_text()
+    text = text.replace(f".subckt {studies.KIT_CELL} {PORTS}", f".subckt {studies.CELL} {ports}")
+    text = text.replace("sky130_fd_sc_hd__nand4_1", f"sky130_fd_sc_hd__nand4_1 rup={pull_up}")
+    path.write_text(text)
+    return path
+
+
+def test_kit_compare_on_stand_ins(standin_kit):
+    netlist = decoder_from_gates(standin_kit / "decoder.spice", "1.5k")
+    table = studies.kit_compare(netlist, 2)
+    text = table.read_text()
+    assert text.startswith("# Written by python3 -m tallycheck kit-compare")
+    assert table == standin_kit / "build" / "studies" / "kit_compare.txt"
+
+    # D7 pulls up 94.5 fF and its own 2 fF through 1.5 kOhm, so it reaches 90% in 2.3 RC
+    rows = []
+    for line in text.splitlines():
+        label, unit, *values = re.split(r"\s{2,}", line.strip()) + ["", ""]
+        if unit in ("ps", "fJ", "nW"):
+            rows.append((label, [float(value) for value in values if value]))
+    assert len(rows) == 2 * 12 + 9 + 4
+    assert all(len(values) == 4 for _, values in rows)
+    rows = dict(rows)
+    dut_ps, kit_ps = rows["precharge to 90%, D7"][2:]
+    print(f"stand-in precharge of D7 {dut_ps} ps against {2.303 * 1.5e3 * 96.5e-15 * 1e12:.0f} ps")
+    assert dut_ps == pytest.approx(2.303 * 1.5e3 * 96.5e-15 * 1e12, rel=0.1)
+    assert kit_ps > dut_ps
+
+
+def test_kit_compare_fails_on_slow_precharge(standin_kit):
+    netlist = decoder_from_gates(standin_kit / "decoder.spice", "3k")
+    with pytest.raises(studies.StudyError, match=r"precharge time of tc_bdec3_1 at ss_100C_1v60 is "
+                                                 r"0\.\d+ ns, over the limit of 0\.60 ns") as caught:
+        studies.kit_compare(netlist, 2)
+    print(caught.value)
+    assert (standin_kit / "build" / "studies" / "kit_compare.txt").is_file()
+
+
+def test_kit_compare_fails_on_wrong_function(standin_kit):
+    netlist = decoder_from_gates(standin_kit / "decoder.spice", ports=PORTS.replace("D0 D1", "D1 D0"))
+    with pytest.raises(studies.StudyError, match="where it should be") as caught:
+        studies.kit_compare(netlist, 2)
+    print(caught.value)
+
+
+def test_hold_sweep_on_stand_ins(standin_kit):
+    netlist = standin_kit / "decoder.spice"
+    netlist.write_text(stand_in({(2, 3): 0.050}))
+    table = studies.hold_sweep(netlist, 2)
+    text = table.read_text()
+    assert text.count(" pass") == 16
+    assert re.search(r"^ss +100 +1\.60 +50 +2 +3  pass$", text, re.MULTILINE)
+
+
+def test_hold_sweep_fails_over_the_limit(standin_kit):
+    # D3 droops by 1 mV a degree from -50 C, so every 100 C point is over 100 mV
+    netlist = standin_kit / "decoder.spice"
+    netlist.write_text(stand_in({(2, 3): "0.001 * (temper + 50)"}))
+    with pytest.raises(studies.StudyError, match="droop over 100 mV at") as caught:
+        studies.hold_sweep(netlist, 2)
+    print(caught.value)
+    assert str(caught.value).count("100C") == 6
+    text = (standin_kit / "build" / "studies" / "hold_sweep.txt").read_text()
+    assert text.count("over 100 mV") == 6
+
+
+@pytest.mark.parametrize("droop, passes", [(0.0995, True), (0.1005, False)])
+def test_hold_sweep_limit(standin_kit, droop, passes):
+    netlist = standin_kit / "decoder.spice"
+    netlist.write_text(stand_in({(4, 2): droop}))
+    if passes:
+        table = studies.hold_sweep(netlist, 2)
+        assert table.read_text().count(" pass") == 16
+        return
+    with pytest.raises(studies.StudyError, match="droop over 100 mV at") as caught:
+        studies.hold_sweep(netlist, 2)
+    print(caught.value)
+    assert str(caught.value).count("100.5 mV") == 16
+
+
+def test_hold_sweep_fails_when_not_settled(standin_kit):
+    netlist = standin_kit / "decoder.spice"
+    netlist.write_text(stand_in({(5, 3): "0.005 * log10(1 + time / 1e-6)"}))
+    with pytest.raises(studies.StudyError, match="did not run or settle at tt_n40C_1v80") as caught:
+        studies.hold_sweep(netlist, 2)
+    print(caught.value)
+    text = (standin_kit / "build" / "studies" / "hold_sweep.txt").read_text()
+    assert text.count("failed: ngspice reported") == 16
+
+
+@pytest.mark.parametrize("command", ["kit-compare", "hold-sweep"])
+def test_commands_fail_without_the_kit(tmp_path, monkeypatch, capsys, command):
+    netlist = decoder_from_gates(tmp_path / "decoder.spice")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with project_build(tmp_path / "build"):
+        assert cli.main([command, "--netlist", str(netlist)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "not found" in error and "nokit" in error
+
+
+@pytest.mark.parametrize("command", ["kit-compare", "hold-sweep", "stuck-on"])
+def test_commands_fail_without_the_netlist(tmp_path, capsys, command):
+    with project_build(tmp_path / "build"):
+        assert cli.main([command]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "tc_bdec3_1.spice: netlist not found" in error
+
+
+def test_loads_are_read_from_the_kit_deck(tmp_path):
+    loads = studies.deck_loads(ROOT / studies.KIT_DECK)
+    print(f"loads of the kit deck: {loads}")
+    assert loads == {"even": [20.0] * 8, "lines": [16.5, 16.5, 29.5, 42.5, 55.5, 68.5, 81.5, 94.5]}
+
+    # a line load left out, and one that differs between the designs
+    deck = tmp_path / "decoder_kit.sp"
+    for old, new in (("alter cdut7 94.5f\n", ""), ("alter ckit3 42.5f", "alter ckit3 43f")):
+        deck.write_text((ROOT / studies.KIT_DECK).read_text().replace(old, new))
+        with pytest.raises(studies.StudyError, match="alter lines do not set one load"):
+            studies.deck_loads(deck)

@@ -127,3 +127,35 @@ def test_abstract_needs_layout(tmp_path, monkeypatch):
     monkeypatch.setenv("TALLYCHECK_ROOT", str(tmp_path))
     with pytest.raises(config.ConfigError, match="run the layout step first"):
         layout.abstract_cells([CELL])
+
+
+# two met1 segments on track T1, the second starting a given distance after the first ends
+TRACK_CELL = """# tc_tracks_1 test cell
+tc::start_cell tc_tracks_1 8 56
+tc::row_tracks [dict create {entries}]
+tc::supply_ports 1
+"""
+
+
+@pytest.mark.parametrize("gap, passes", [(0.14, True), (0.135, False)])
+@pytest.mark.parametrize("b_first", [False, True])
+def test_track_segments_keep_met1_spacing(tmp_path, monkeypatch, gap, passes, b_first):
+    require_magic()
+    root, build = fake_root(tmp_path, 1)
+
+    # segments reach 0.145 um past their end contacts
+    start = round(1.0 + 0.145 + gap + 0.145, 3)
+    entries = ["{T1 A} {0.5 1.0}", f"{{T1 B}} {{{start}}}"]
+    if b_first:
+        entries.reverse()
+    (root / "layout" / "tc_tracks_1.tcl").write_text(TRACK_CELL.format(entries=" ".join(entries)))
+    monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
+    if passes:
+        layout.draw_cells(["tc_tracks_1"])
+        print(f"segments {gap} um apart drawn")
+        return
+    with pytest.raises(config.ConfigError, match="Magic"):
+        layout.draw_cells(["tc_tracks_1"])
+    log = (build / "mag" / "tc_tracks_1.draw.log").read_text()
+    assert "track T1: A ends at" in log and "less than 0.14um apart" in log, log[-500:]
+    print(f"segments {gap} um apart refused")

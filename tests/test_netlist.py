@@ -2,6 +2,8 @@
 
 import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,7 +14,9 @@ from tallycheck import config, netlist
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "tc_bdec3_1"
 PORTS = "C0 C1 C2 CP D0 D1 D2 D3 D4 D5 D6 D7 VPWR VGND VPB VNB".split()
-DEVICES = 39
+DEVICES = 70
+STACK_MIN = 0.65
+LITERAL_WIDTH = 0.42
 
 # A missing tool fails the tests rather than passing them by
 def require_xschem():
@@ -54,12 +58,45 @@ def test_device_lines(decoder):
         assert words[5] in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
         assert [word.split("=")[0] for word in words[6:]] == ["L", "W", "nf", "m"]
 
-    # check the foot and one decode stack
-    assert devices["XMNF"][1:] == "F CP VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=2".split()
-    assert devices["XMN0_1"][1:5] == "D1 C0_N S1_1 VNB".split()
-    assert devices["XMN1_1"][1:5] == "S1_1 C1 S2_1 VNB".split()
-    assert devices["XMN2_1"][1:5] == "S2_1 C2 F VNB".split()
-    assert devices["XMP7"][1:5] == "D7 CP VPWR VPB".split()
+    # check one stack from D2 down to VGND, in the layout's order
+    assert devices["XMN0_2"][1:5] == "D2 C0 S2_1 VNB".split()
+    assert devices["XMN2_2"][1:5] == "S2_1 C2 S2_2 VNB".split()
+    assert devices["XMN1_2"][1:5] == "S2_2 C1_N S2_3 VNB".split()
+    assert devices["XMNC_2"][1:5] == "S2_3 CP VGND VNB".split()
+    assert devices["XMPC_7"][1:5] == "D7 CP VPWR VPB".split()
+
+
+def size(words, name):
+    return float(next(word for word in words if word.startswith(name + "=")).split("=")[1])
+
+
+def test_every_line_decodes_its_weight(decoder):
+    target, count, text = decoder
+    devices = devices_by_name(text)
+    for m in range(8):
+        # the stack conducts exactly for the check part 7 - m
+        code = 7 - m
+        high = {f"C{bit}" if (code >> bit) & 1 else f"C{bit}_N" for bit in range(3)}
+        stack = [words for name, words in devices.items() if name.startswith("XMN") and name.endswith(f"_{m}")]
+        assert len(stack) == 4
+        assert {words[2] for words in stack} == high | {"CP"}
+        assert all(size(words, "W") >= STACK_MIN for words in stack)
+
+        # three minimum literal pfets and the precharge pfet hold the line
+        keepers = [words for name, words in devices.items() if name.startswith("XMP") and name.endswith(f"_{m}")]
+        assert sorted(words[2] for words in keepers) == sorted(high | {"CP"})
+        for words in keepers:
+            assert words[1] == f"D{m}" and words[3] == "VPWR"
+            if words[2] != "CP":
+                assert size(words, "W") == LITERAL_WIDTH
+        print(f"D{m}: stack {sorted(high)} with CP at the bottom")
+
+
+def test_schematic_matches_its_writer():
+    result = subprocess.run([sys.executable, str(ROOT / "xschem" / f"{CELL}.py"), "--check"],
+                            capture_output=True, text=True)
+    print(result.stdout.strip())
+    assert result.returncode == 0
 
 
 def test_missing_schematic(tmp_path, monkeypatch):
@@ -89,3 +126,14 @@ def test_missing_symbol(tmp_path, monkeypatch, count, message):
     with pytest.raises(config.ConfigError, match=message):
         netlist.netlist_cell(CELL)
     assert not (tmp_path / "build" / "schematic" / f"{CELL}.spice").exists()
+
+
+def test_changed_schematic_is_refused(tmp_path):
+    writer = tmp_path / f"{CELL}.py"
+    shutil.copy(ROOT / "xschem" / f"{CELL}.py", writer)
+    text = (ROOT / "xschem" / f"{CELL}.sch").read_text()
+    (tmp_path / f"{CELL}.sch").write_text(text.replace("W=1.13", "W=1.0", 1))
+    result = subprocess.run([sys.executable, str(writer), "--check"], capture_output=True, text=True)
+    print(result.stdout.strip())
+    assert result.returncode == 1
+    assert "differs from its writer's output" in result.stdout

@@ -2,7 +2,7 @@
 
 tallycheck is a SKY130 standard-cell library for a delay-insensitive on-chip link. The link carries 7 data bits with a 3-bit Berger check part in B1 encoding, and the library holds the totally self-checking Berger code checker of "New efficient totally self-checking Berger code checkers" (Kavousianos, Nikolos, Foukarakis, Gnardellis) and the handshake cells around it. Every cell is drawn on the sky130hs row template, so OpenROAD places and routes it next to the platform's own tap and fill cells.
 
-The first cell is the check-bit decoder tc_bdec3_1. The rest of the checker, the handshake cells and the routed block follow; signoff/pending lists what is not built or not met yet.
+The first cell is the static check-bit decoder tc_bdec3_1. The rest of the checker, the handshake cells and the routed block follow; signoff/pending lists what is not built or not met yet.
 
 ## Tools
 
@@ -24,7 +24,11 @@ Build every listed cell's views into build/ (template, schematic netlists, layou
 
     make all
 
-Run the tests, which rebuild the views and then run the unit tests and sign-off:
+Run the decoder's studies on its extracted netlist: the comparison with the kit's sky130_fd_sc_hd gates, the hold sweep over 16 corner points and the stuck-on stack nfet of the design review (each writes a table to build/studies/):
+
+    make studies
+
+Run the tests, which rebuild the views, run the studies and then the unit tests and sign-off:
 
     make test
 
