@@ -129,7 +129,7 @@ Second review
    * - 1
      - A non-code word stalls the link with CP high. The unselected D lines leak low until the modules' pull-ups conduct, the verdict passes slowly through 10 or 01, and the word is acknowledged.
      - decoder_hold on the precharged decoder, below. The droop stayed under 1.5 mV at tt_025C_1v80 and ss_100C_1v60 but reached 708 mV at sf and 25 C.
-     - Fixed by the static decoder (row 20). Every unselected line is now driven by a literal pfet, and the hold sweep below finds every line within 0.001 mV of VPWR at all 16 corner points.
+     - Fixed by the static decoder (row 20). Every unselected line is now driven by a literal pfet, and the hold sweep (Cells, tc_bdec3_1) finds every line within 0.001 mV of VPWR at all 16 corner points.
    * - 2
      - tc_dly_1 keeps its output high for about 0.5 ns after its input falls, so after a CP low phase shorter than that every stage of the line sees CP and its own delay high, and EVAL rises at once.
      - none, tc_dly_1 is not built
@@ -165,12 +165,12 @@ The first decoder, the precharged design of the checker paper, was measured with
      - A non-code word stalls the link with CP high. An unselected line of the precharged decoder is held by its charge alone and settles 708 mV below VPWR at sf and 25 C, so the modules' pull-up on it conducts and the stalled verdict drifts to 01 or 10, which the wrapper acknowledges.
      - high
      - The static decoder. Each output is a four-input NAND of CP and its three literals, so every unselected line is driven high by a literal pfet.
-     - the hold sweep below (``make hold-sweep``, 16 corner points) and decoder_hold under sign-off at tt and ss. The wrapper bench's stalled words at ss and sf are planned (pending rows planned:bench:wrapper and planned:case:wrapper_corner_sweep).
+     - the hold sweep (``make hold-sweep``, 16 corner points, tabled in Cells) and decoder_hold under sign-off at tt and ss. The wrapper bench's stalled words at ss and sf are planned (pending rows planned:bench:wrapper and planned:case:wrapper_corner_sweep).
    * - 21
      - A half keeper against a short CP low phase: with a zero-delay sender and receiver CP is low for about 0.6 ns, D7 (about 95 fF) reaches only 0.67 V at tt, and the keeper then holds it there or restores it too late, so 1111110/001 reads 00.
      - high
      - No keeper. Every line must rise from 0 to 90% of VPWR within 0.6 ns of CP falling at ss_100C_1v60, with 10 fF plus 13 fF per pull-up unit on it, so the precharge pfet of each line is sized for its load.
-     - ``make kit-compare``, precharge to 90% with the line loads, below (539 ps at most). The wrapper bench with a zero-delay sender and receiver is planned (planned:bench:wrapper).
+     - ``make kit-compare``, precharge to 90% with the line loads (539 ps at most, tabled in Cells). The wrapper bench with a zero-delay sender and receiver is planned (planned:bench:wrapper).
    * - 22
      - The matched delay is checked at tt and ss at 100 C, but the comparator's least overdrive is at ss and -40 C, where a stand-in comparator took 4.94 ns against 0.69 ns for a 20-inverter line. A margin rule of 4.5 sigma plus offset also allows no overdrive at all.
      - high
@@ -180,7 +180,7 @@ The first decoder, the precharged design of the checker paper, was measured with
      - The smallest useful half keeper (W 0.42, L 2 um) slows evaluation by 12 to 19% over the corners, and its 24 long devices need 61 to 92 sites against 56.
      - medium
      - No keeper. The literal pfets hold the lines with no contention, and the static decoder is 55 sites wide.
-     - ``make kit-compare``, CP to D against the kit's gates, below, and sign-off drc between taps
+     - ``make kit-compare``, CP to D against the kit's gates (Cells), and sign-off drc between taps
    * - 24
      - A device that holds a line stuck on (a keeper, or in the static decoder a literal pfet) leaves the selected line at 38 to 102 mV, which weakens pm_m by 10 to 20% and lets 1111110/000 read 10.
      - medium
@@ -210,91 +210,17 @@ The first decoder, the precharged design of the checker paper, was measured with
      - "At most the delay of eight nand4_1" fails for a 0.52 um stack: 271 ps against 229 ps with CP on pin A at 20 fF and tt.
      - medium
      - Stacks of at least 0.65 um (the cell has 1.0 um), and the kit's gates take CP on pin D, the bottom of their stack as in the cell.
-     - ``make kit-compare``, below: 272 ps against 282 ps at tt_025C_1v80 and 479 ps against 489 ps at ss_100C_1v60
+     - ``make kit-compare`` (Cells): 272 ps against 282 ps at tt_025C_1v80 and 479 ps against 489 ps at ss_100C_1v60
    * - 30
      - The stall checks ran only at ss, where the precharged decoder passed (1.43 mV), while it failed at sf and 25 C.
      - medium
      - decoder_hold starts from precharge, and the project's sweep covers tt, ss, ff, sf and fs at -40, 25 and 100 C. The wrapper's stalled words also run at sf and 25 C.
-     - the hold sweep below; the wrapper at sf is planned (planned:case:wrapper_corner_sweep)
+     - the hold sweep (Cells); the wrapper at sf is planned (planned:case:wrapper_corner_sweep)
 
 Runs on the static decoder
 --------------------------
 
-``make hold-sweep`` runs benches/decoder_hold.sp on the netlist from ``signoff extract signoff/tallycheck.toml tc_bdec3_1`` at 16 corner points, one ngspice process for each. For every code the bench holds CP low, raises it, runs into the stall until the lines have settled, and reports VPWR less the lowest unselected line. The limit is 100 mV at every point, because the modules' pull-up on a line starts to conduct at about 0.1 V below VPWR.
-
-.. list-table:: decoder_hold on the extracted static decoder (``make hold-sweep``)
-   :header-rows: 1
-
-   * - Process
-     - Temperature
-     - Supply
-     - droop_mv
-   * - tt
-     - -40 C
-     - 1.80 V
-     - 7.1e-09
-   * - tt
-     - 25 C
-     - 1.80 V
-     - 1.9e-06
-   * - tt
-     - 100 C
-     - 1.80 V
-     - 0.00015
-   * - ss
-     - -40 C
-     - 1.80 V
-     - 3.9e-09
-   * - ss
-     - 25 C
-     - 1.80 V
-     - 2.2e-07
-   * - ss
-     - 100 C
-     - 1.80 V
-     - 7.5e-05
-   * - ff
-     - -40 C
-     - 1.80 V
-     - 8.1e-08
-   * - ff
-     - 25 C
-     - 1.80 V
-     - 1.4e-05
-   * - ff
-     - 100 C
-     - 1.80 V
-     - 0.00057
-   * - sf
-     - -40 C
-     - 1.80 V
-     - 5.4e-08
-   * - sf
-     - 25 C
-     - 1.80 V
-     - 1.1e-05
-   * - sf
-     - 100 C
-     - 1.80 V
-     - 0.00055
-   * - fs
-     - -40 C
-     - 1.80 V
-     - 3.1e-09
-   * - fs
-     - 25 C
-     - 1.80 V
-     - 3.3e-07
-   * - fs
-     - 100 C
-     - 1.80 V
-     - 6.5e-05
-   * - ss
-     - 100 C
-     - 1.60 V
-     - 8.3e-05
-
-The lines are driven, so the droop is the drop of a literal pfet's on-resistance against the leakage of its stack, at most 0.00057 mV at ff and 100 C. worst_code and worst_line, which the bench also prints, are ties at that level and tell nothing here.
+The hold sweep over 16 corner points (``make hold-sweep``) is tabled in Cells, under tc_bdec3_1.
 
 The stuck-on run of row 26 ties the gate of the C0 nfet of D2 (the device between D2 and S2_1) to VPWR in a copy of the extracted netlist, holds CP high with C = 100 and finds the operating point (``python3 -m tallycheck stuck-on``, which writes the copy and runs benches/decoder_stuck_on.sp).
 

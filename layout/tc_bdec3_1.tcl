@@ -140,7 +140,10 @@ for {set i 0} {$i < $count} {incr i} {
     set ground_top [expr {$is_inverter ? $y1 + 0.17 : $top - 0.06}]
     tc::diff_contact ndc $x_ground $y1 $ground_top
     tc::row_stub $x_ground 0 $y1
-    set riser_top [expr {[string index $net 0] eq "D" ? $tc::row(riser_top) : $tc::row(high_contact) + 0.25}]
+
+    # A D riser is the pin and reaches the free track above the strip; an
+    # inverter's riser only has to meet the li of its pfet contact.
+    set riser_top [expr {[string index $net 0] eq "D" ? $tc::row(riser_top) : $tc::row(high_contact)}]
     tc::row_stub $x [expr {$y1 - 0.08}] $riser_top
 }
 
