@@ -5,17 +5,8 @@ namespace eval tc {
     variable rule
     array set rule {
         contact        0.17
-        diff_enclose   0.04
-        diff_end       0.06
         li_enclose     0.08
-        poly_enclose   0.05
-        poly_end       0.08
-        endcap         0.13
         mcon           0.17
-        met1_enclose   0.03
-        met1_end       0.06
-        li_width       0.17
-        met1_width     0.14
         rail_mcon_step 0.48
     }
     variable width 0
@@ -106,34 +97,12 @@ proc tc::set_properties {} {
 }
 
 # Draw a diffusion contact column with its li, centred at x
-proc tc::diff_contact {type x y1 y2 {li_dir vertical}} {
+proc tc::diff_contact {type x y1 y2} {
     variable rule
     set half [expr {$rule(contact) / 2.0}]
     tc::paint_box $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    if {$li_dir eq "vertical"} {
-        tc::paint_box locali [expr {$x - $half}] [expr {$y1 - $rule(li_enclose)}] \
-            [expr {$x + $half}] [expr {$y2 + $rule(li_enclose)}]
-    } else {
-        tc::paint_box locali [expr {$x - $half - $rule(li_enclose)}] $y1 \
-            [expr {$x + $half + $rule(li_enclose)}] $y2
-    }
-}
-
-# Draw a poly contact with its poly pad and li pad; the contact is centred
-# at (x, y), the pad is widened to reach the gate column at column_x
-proc tc::poly_contact {x y {column_x ""}} {
-    variable rule
-    set half [expr {$rule(contact) / 2.0}]
-    set px1 [expr {$x - $half - $rule(poly_enclose)}]
-    set px2 [expr {$x + $half + $rule(poly_enclose)}]
-    if {$column_x ne ""} {
-        set px1 [expr {min($px1, $column_x - 0.075)}]
-        set px2 [expr {max($px2, $column_x + 0.075)}]
-    }
-    tc::paint_box poly $px1 [expr {$y - $half - $rule(poly_end)}] $px2 [expr {$y + $half + $rule(poly_end)}]
-    tc::paint_box pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    tc::paint_box locali [expr {$x - $half}] [expr {$y - $half - $rule(li_enclose) - 0.005}] \
-        [expr {$x + $half}] [expr {$y + $half + $rule(li_enclose) + 0.005}]
+    tc::paint_box locali [expr {$x - $half}] [expr {$y1 - $rule(li_enclose)}] \
+        [expr {$x + $half}] [expr {$y2 + $rule(li_enclose)}]
 }
 
 # Draw an li-to-met1 contact centred at (x, y)
@@ -143,13 +112,6 @@ proc tc::mcon {x y} {
     tc::paint_box viali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Draw a horizontal met1 bus through the given contact positions
-proc tc::met1_bus {y x1 x2} {
-    variable rule
-    set half [expr {$rule(mcon) / 2.0 + $rule(met1_enclose)}]
-    set end [expr {$rule(mcon) / 2.0 + $rule(met1_end)}]
-    tc::paint_box metal1 [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]
-}
 
 # Draw a vertical gate column of poly
 proc tc::gate {x y1 y2 {length 0.15}} {
