@@ -170,7 +170,7 @@ The first decoder, the precharged design of the checker paper, was measured with
      - A half keeper against a short CP low phase: with a zero-delay sender and receiver CP is low for about 0.6 ns, D7 (about 95 fF) reaches only 0.67 V at tt, and the keeper then holds it there or restores it too late, so 1111110/001 reads 00.
      - high
      - No keeper. Every line must rise from 0 to 90% of VPWR within 0.6 ns of CP falling at ss_100C_1v60, with 10 fF plus 13 fF per pull-up unit on it, so the precharge pfet of each line is sized for its load.
-     - ``make kit-compare``, precharge to 90% with the line loads (539 ps at most, tabled in Cells). The wrapper bench with a zero-delay sender and receiver is planned (planned:bench:wrapper).
+     - ``make kit-compare``, precharge to 90% with the line loads (539 ps at most, tabled in Cells). With wire resistance it is 788 ps, a listed miss (study:kit_compare:precharge_rc). The wrapper bench with a zero-delay sender and receiver is planned (planned:bench:wrapper).
    * - 22
      - The matched delay is checked at tt and ss at 100 C, but the comparator's least overdrive is at ss and -40 C, where a stand-in comparator took 4.94 ns against 0.69 ns for a 20-inverter line. A margin rule of 4.5 sigma plus offset also allows no overdrive at all.
      - high
@@ -238,6 +238,11 @@ The stuck-on run of row 26 ties the gate of the C0 nfet of D2 (the device betwee
      - 0.021 mV
 
 The same C change as case 4 (``benches/run_deck.sh benches/decoder_c_change.sp tt 25 1.8 build/extracted/tc_bdec3_1.spice``, and ``ss 100 1.6``) now moves the low line. D1 falls at 2.082 ns, C1 falls at 2.425 ns, D1 is back above half supply at 2.546 ns and D3 falls at 2.633 ns (2.123, 2.595 and 2.731 ns at ss_100C_1v60). While they cross, the other lines dip by 55 mV at most at tt_025C_1v80 and 56 mV at ss_100C_1v60.
+
+Found while drawing the static decoder
+--------------------------------------
+
+The static decoder passes its precharge limit on the netlist that sign-off simulates, which has no wire resistance, but not with it: D0 precharges in 788 ps at ss_100C_1v60 against 600 ps, because CP reaches the precharge fingers through a poly spine of about 7 kOhm. The case is open and stands in the pending list as study:kit_compare:precharge_rc. The run, the figures and the reason are in Cells, under tc_bdec3_1.
 
 Runs on the precharged decoder
 ------------------------------

@@ -28,6 +28,9 @@ def run_abstract(args):
 
 def run_extract(args):
     from tallycheck import layout
+    if args.parasitics == "rc":
+        layout.extract_cells_rc(config.pick_cells(args.cells))
+        return
     layout.extract_cells(config.pick_cells(args.cells))
 
 
@@ -65,6 +68,9 @@ def main(argv=None):
         step = steps.add_parser(name, help=text)
         step.add_argument("cells", nargs="*", help="default: every listed cell")
         step.set_defaults(func=func)
+        if name == "extract":
+            step.add_argument("--parasitics", choices=("c", "rc"), default="c",
+                              help="rc: with wire resistance, into build/extracted_rc")
 
     step = steps.add_parser("cells", help="print the listed cells")
     step.set_defaults(func=run_cells)

@@ -116,11 +116,54 @@ def extract_cells(cells):
     if shutil.which("signoff") is None:
         raise config.ConfigError("signoff is not on PATH")
     print(f"extract: {' '.join(cells)}", flush=True)
-    result = subprocess.run(
-        ["signoff", "extract", str(config.CONFIG), *cells], cwd=root)
-    if result.returncode != 0:
-        raise config.ConfigError(f"signoff extract failed (exit {result.returncode})")
+    run_extract(config.CONFIG, cells)
     for cell in cells:
         netlist = root / "build" / "extracted" / f"{cell}.spice"
         if not netlist.is_file():
             raise config.ConfigError(f"{netlist} was not written")
+
+
+def run_extract(configuration, cells):
+    result = subprocess.run(["signoff", "extract", str(configuration), *cells], cwd=config.root())
+    if result.returncode != 0:
+        raise config.ConfigError(f"signoff extract failed (exit {result.returncode})")
+
+
+def extract_cells_rc(cells):
+    """Extract with wire resistance into build/extracted_rc, leaving build/extracted as it was."""
+    root = config.root()
+    if shutil.which("signoff") is None:
+        raise config.ConfigError("signoff is not on PATH")
+    build = config.build_dir()
+    source = root / config.CONFIG
+    if not source.is_file():
+        raise config.ConfigError(f"{source}: sign-off configuration not found")
+    print(f"extract with wire resistance: {' '.join(cells)}", flush=True)
+
+    # the same configuration with every cell's parasitics set to rc
+    folder = build / "extracted_rc"
+    folder.mkdir(parents=True, exist_ok=True)
+    configuration = folder / "tallycheck_rc.toml"
+    text = source.read_text().rstrip() + "\n"
+    for cell in cells:
+        text += f'\n[[cell]]\nname = "{cell}"\nparasitics = "rc"\n'
+    configuration.write_text(text)
+
+    # Sign-off always writes build/extracted/CELL.spice, so keep the C-only
+    # netlists aside and put them back.
+    kept = {}
+    for cell in cells:
+        netlist = root / "build" / "extracted" / f"{cell}.spice"
+        if netlist.is_file():
+            kept[netlist] = netlist.read_bytes()
+    try:
+        run_extract(configuration.relative_to(root), cells)
+        for cell in cells:
+            netlist = root / "build" / "extracted" / f"{cell}.spice"
+            if not netlist.is_file():
+                raise config.ConfigError(f"{netlist} was not written")
+            os.replace(netlist, folder / f"{cell}.spice")
+            print(f"wrote {(folder / f'{cell}.spice').relative_to(root)}", flush=True)
+    finally:
+        for netlist, data in kept.items():
+            netlist.write_bytes(data)

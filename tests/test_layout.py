@@ -159,3 +159,28 @@ def test_track_segments_keep_met1_spacing(tmp_path, monkeypatch, gap, passes, b_
     log = (build / "mag" / "tc_tracks_1.draw.log").read_text()
     assert "track T1: A ends at" in log and "less than 0.14um apart" in log, log[-500:]
     print(f"segments {gap} um apart refused")
+
+
+def test_extraction_with_resistance_keeps_the_plain_netlist(tmp_path, monkeypatch):
+    # a stand-in for signoff extract that writes its netlist and then fails
+    root = tmp_path / "root"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copy(ROOT / "signoff" / "tallycheck.toml", root / "signoff")
+    plain = root / "build" / "extracted" / f"{CELL}.spice"
+    plain.parent.mkdir(parents=True)
+    plain.write_text("* plain netlist\n")
+
+    def failing_extract(configuration, cells):
+        assert "parasitics = \"rc\"" in (root / configuration).read_text()
+        plain.write_text("* netlist with resistance\n")
+        raise config.ConfigError("signoff extract failed (exit 1)")
+
+    monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
+    monkeypatch.setattr(config, "build_dir", lambda: root / "build")
+    monkeypatch.setattr(layout, "run_extract", failing_extract)
+    monkeypatch.setattr(shutil, "which", lambda name: "/bin/true")
+    with pytest.raises(config.ConfigError, match="signoff extract failed"):
+        layout.extract_cells_rc([CELL])
+    print(plain.read_text().strip())
+    assert plain.read_text() == "* plain netlist\n"
+    assert not (root / "build" / "extracted_rc" / f"{CELL}.spice").exists()

@@ -24,6 +24,10 @@ Build every listed cell's views into build/ (template, schematic netlists, layou
 
     make all
 
+Sign-off simulates netlists with wiring capacitance only. To extract with wire resistance too, into build/extracted_rc/, run:
+
+    python3 -m tallycheck extract --parasitics rc
+
 Run the decoder's studies on its extracted netlist: the comparison with the kit's sky130_fd_sc_hd gates, the hold sweep over 16 corner points and the stuck-on stack nfet of the design review (each writes a table to build/studies/):
 
     make studies
