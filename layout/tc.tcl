@@ -112,7 +112,6 @@ proc tc::mcon {x y} {
     tc::paint_box viali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-
 # Draw a vertical gate column of poly
 proc tc::gate {x y1 y2 {length 0.15}} {
     set half [expr {$length / 2.0}]
