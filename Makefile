@@ -4,7 +4,7 @@ TALLYCHECK = $(PYTHON) -m tallycheck
 SIGNOFF_CONFIG = signoff/tallycheck.toml
 NETLIST ?= build/extracted/tc_bdec3_1.spice
 
-.PHONY: all template netlist layout abstract extract views kit-compare hold-sweep stuck-on studies test unit signoff clean
+.PHONY: all template netlist layout abstract extract views characterise models kit-compare hold-sweep stuck-on studies test unit signoff clean
 
 all: views
 
@@ -26,6 +26,13 @@ extract: netlist layout
 # every listed cell's views into build/
 views: netlist abstract extract
 
+# Liberty at every locked corner, then Verilog models with its delays
+characterise:
+	$(TALLYCHECK) characterise
+
+models:
+	$(TALLYCHECK) models
+
 # decoder studies on $(NETLIST)
 kit-compare:
 	$(TALLYCHECK) kit-compare --netlist $(NETLIST)
@@ -44,9 +51,9 @@ unit:
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
-# the tests: views, studies, unit tests and sign-off, each stage timed
+# the tests: views, timing views, studies, unit tests and sign-off, each stage timed
 test:
-	@for stage in views studies unit signoff; do \
+	@for stage in views characterise models studies unit signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

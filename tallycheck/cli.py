@@ -4,6 +4,11 @@ import argparse
 import sys
 
 from tallycheck import config, measure, studies
+from tallycheck.cells import FunctionError
+from tallycheck.characterise import CharacteriseError
+from tallycheck.libread import LibertyReadError
+from tallycheck.liberty import LibertyError
+from tallycheck.verilog import ModelError
 
 
 def run_template(args):
@@ -32,6 +37,22 @@ def run_extract(args):
         layout.extract_cells_rc(config.pick_cells(args.cells))
         return
     layout.extract_cells(config.pick_cells(args.cells))
+
+
+def run_characterise(args):
+    from tallycheck import characterise
+    characterise.characterise_library(config.pick_cells(args.cells), args.workers)
+
+
+def run_kit_reference(args):
+    from tallycheck import characterise
+    characterise.characterise_kit_reference(args.workers)
+
+
+def run_models(args):
+    from tallycheck import verilog
+    for path in verilog.write_models(args.liberty or verilog.default_library(), args.output):
+        print(f"models: wrote {path}", flush=True)
 
 
 def run_cells(args):
@@ -72,6 +93,21 @@ def main(argv=None):
             step.add_argument("--parasitics", choices=("c", "rc"), default="c",
                               help="rc: with wire resistance, into build/extracted_rc")
 
+    step = steps.add_parser("characterise", help="Liberty of every corner into build/lib")
+    step.add_argument("cells", nargs="*", help="default: every listed cell")
+    step.add_argument("--workers", type=int, default=None, help="default: the cores present")
+    step.set_defaults(func=run_characterise)
+
+    step = steps.add_parser("kit-reference", help="the kit's cells of signoff/kit_reference.toml into "
+                            "build/kit_reference/lib")
+    step.add_argument("--workers", type=int, default=None, help="default: the cores present")
+    step.set_defaults(func=run_kit_reference)
+
+    step = steps.add_parser("models", help="Verilog models with delays from the Liberty file into build/verilog")
+    step.add_argument("--liberty", default=None, help="default: build/lib/tallycheck__tt_025C_1v80.lib")
+    step.add_argument("--output", default="build/verilog", help="default: build/verilog")
+    step.set_defaults(func=run_models)
+
     step = steps.add_parser("cells", help="print the listed cells")
     step.set_defaults(func=run_cells)
 
@@ -88,7 +124,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (config.ConfigError, measure.MeasureError, studies.StudyError) as error:
+    except (config.ConfigError, measure.MeasureError, studies.StudyError, CharacteriseError, LibertyError,
+            LibertyReadError, ModelError, FunctionError) as error:
         print(f"tallycheck: {error}", file=sys.stderr)
         return 1
     return 0
