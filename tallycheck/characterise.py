@@ -1,6 +1,5 @@
 """Cell characterisation with ngspice."""
 
-import os
 import re
 import time as clock
 import tomllib
@@ -579,17 +578,13 @@ def _timed(job):
         return None, str(error), clock.monotonic() - start
 
 
-def workers_present():
-    return len(os.sched_getaffinity(0))
-
-
 # the whole library
 
 def characterise(targets, corner_list, folder, library_folder, library_prefix, workers=None):
     """Characterise every target at every corner and write one library for each corner."""
     models = studies.kit_path(MODELS, "model library")
     init = studies.kit_path(KIT_INIT, "ngspice start-up file")
-    workers = workers or workers_present()
+    workers = workers or config.workers_present()
     for target in targets:
         if not Path(target.netlist).is_file():
             raise CharacteriseError(f"{target.netlist}: netlist not found")

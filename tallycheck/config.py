@@ -11,6 +11,11 @@ class ConfigError(Exception):
     pass
 
 
+def workers_present():
+    """The cores this process may run on, which a pinned CI job narrows."""
+    return len(os.sched_getaffinity(0))
+
+
 def root():
     return Path(os.environ.get("TALLYCHECK_ROOT", Path.cwd())).resolve()
 

@@ -392,7 +392,7 @@ def kit_compare(netlist=None, workers=None):
     includes = [kit_path(KIT_CELLS, "kit cell netlists"), project_file(KIT_REFERENCE)]
     files = Files(netlist or default_netlist(), KIT_DECK, includes, config.build_dir() / "studies" / "kit_compare")
     netlist = files.netlist
-    workers = workers or os.cpu_count()
+    workers = workers or config.workers_present()
     print(f"kit-compare: {netlist} at {len(KIT_CORNERS)} corners on {workers} workers", flush=True)
 
     # run the corners
@@ -451,7 +451,7 @@ def hold_sweep(netlist=None, workers=None):
     """Run decoder_hold.sp at every sweep point. Returns the table's path."""
     files = Files(netlist or default_netlist(), HOLD_DECK, [], config.build_dir() / "studies" / "hold_sweep")
     netlist = files.netlist
-    workers = workers or os.cpu_count()
+    workers = workers or config.workers_present()
     print(f"hold-sweep: {netlist} at {len(HOLD_POINTS)} points on {workers} workers", flush=True)
     outcomes = run_pool(Job(hold_job, files), HOLD_POINTS, workers, "hold-sweep")
 
@@ -497,7 +497,7 @@ def stuck_on(netlist=None, workers=None):
 
     # run it at the sign-off corners
     files = Files(copy, STUCK_DECK, [], folder)
-    outcomes = run_pool(Job(stuck_job, files), KIT_CORNERS, workers or os.cpu_count(), "stuck-on")
+    outcomes = run_pool(Job(stuck_job, files), KIT_CORNERS, workers or config.workers_present(), "stuck-on")
     failed = [f"{corner_name(*point)}: {error}" for point, (_, error, _) in outcomes.items() if error]
     if failed:
         raise StudyError("stuck-on could not measure every figure:\n  " + "\n  ".join(failed))

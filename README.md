@@ -28,11 +28,19 @@ Sign-off simulates netlists with wiring capacitance only. To extract with wire r
 
     python3 -m tallycheck extract --parasitics rc
 
+Characterise every listed cell at the two locked corners into build/lib/tallycheck__tt_025C_1v80.lib and build/lib/tallycheck__ss_100C_1v60.lib, write the Verilog models with delays from the tt library into build/verilog/, and run the characteriser on three kit cells against the kit's Liberty (doc/characterisation.rst):
+
+    make characterise
+    make models
+    make kit-reference
+
+lib/ and verilog/ hold committed copies of these generated files, and sign-off compares them with the rebuilt ones.
+
 Run the decoder's studies on its extracted netlist: the comparison with the kit's sky130_fd_sc_hd gates, the hold sweep over 16 corner points and the stuck-on stack nfet of the design review (each writes a table to build/studies/):
 
     make studies
 
-Run the tests, which rebuild the views, run the studies and then the unit tests and sign-off:
+Run the tests, which rebuild the views, characterise, run the kit reference and the studies, and then the unit tests and sign-off:
 
     make test
 
@@ -49,4 +57,4 @@ The tests need pytest, the package's test extra. The cells are listed in signoff
 | lef/, lib/, verilog/ | committed views, rebuilt and compared by sign-off |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, with tests/cases for own inputs, tests/fixtures for files from elsewhere and tests/faults for planted faults |
-| doc/ | the datasheet and the design review table |
+| doc/ | the datasheet, the characterisation notes and the design review table |
