@@ -453,6 +453,31 @@ def test_pin_without_an_arc_raises(tmp_path):
     print(caught.value)
 
 
+def stand_in_ngspice(write):
+    """A stand-in for studies.run_ngspice that writes run files with the given text, or none."""
+    def run(text, folder, init, timeout):
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in re.findall(r"^wrdata (\S+)", text, flags=re.M):
+            if write is not None:
+                (folder / name).write_text(write)
+        return ""
+    return run
+
+
+@pytest.mark.parametrize("write, message", [
+    (None, "not found"),
+    ("time v(a) v(y)\n0.0 0.0 1.8\n1e-10 abc 1.8\n", "not a number"),
+    ("time v(a) v(y)\n0.0 0.0\n", "values for"),
+])
+def test_missing_or_garbled_ngspice_output_raises(tmp_path, monkeypatch, write, message):
+    monkeypatch.setattr(studies, "run_ngspice", stand_in_ngspice(write))
+    job = characterise.PinJob(nand2_target(), CORNER, "A", tmp_path, "models.lib", "spinit",
+                              (Run((("B", True),), 0, 0),))
+    with pytest.raises(measure.MeasureError, match=message) as caught:
+        job()
+    print(caught.value)
+
+
 def test_timed_reports_a_measurement_error():
     def failing():
         raise measure.MeasureError("no crossing")
@@ -727,27 +752,21 @@ def point_waves(level, rows=1):
     return measure.Waves("state0.txt", {"v(y)": np.full(rows, level)})
 
 
-@pytest.mark.parametrize("level, fails", [(0.179, False), (0.181, True), (VDD - 0.179, True)])
-def test_check_levels_low_output(level, fails):
-    # Y is low with A and B high, within 10% of 1.8 V is 0.18 V.
-    state = (("A", True), ("B", True))
+# Y is low with A and B high and high with A low. Within 10% of 1.8 V is 0.18 V.
+@pytest.mark.parametrize("state, level, fails", [
+    ((("A", True), ("B", True)), 0.179, False),
+    ((("A", True), ("B", True)), 0.181, True),
+    ((("A", True), ("B", True)), VDD - 0.179, True),
+    ((("A", False), ("B", True)), VDD - 0.179, False),
+    ((("A", False), ("B", True)), VDD - 0.181, True),
+    ((("A", False), ("B", True)), 0.0, True),
+])
+def test_check_levels(state, level, fails):
     if not fails:
         characterise.check_levels(point_waves(level), NAND2, state, VDD)
-        print(f"Y at {level} V passes")
+        print(f"Y at {level} V passes in {cells.when_text(state)}")
         return
-    with pytest.raises(measure.MeasureError, match="not low") as caught:
-        characterise.check_levels(point_waves(level), NAND2, state, VDD)
-    print(caught.value)
-
-
-@pytest.mark.parametrize("level, fails", [(VDD - 0.179, False), (VDD - 0.181, True), (0.0, True)])
-def test_check_levels_high_output(level, fails):
-    state = (("A", False), ("B", True))
-    if not fails:
-        characterise.check_levels(point_waves(level), NAND2, state, VDD)
-        print(f"Y at {level} V passes")
-        return
-    with pytest.raises(measure.MeasureError, match="not high") as caught:
+    with pytest.raises(measure.MeasureError, match="not (low|high)") as caught:
         characterise.check_levels(point_waves(level), NAND2, state, VDD)
     print(caught.value)
 

@@ -374,28 +374,25 @@ def test_garbled_library_writes_nothing(tmp_path):
     assert not (tmp_path / "models").exists()
 
 
+def simulate(path, bench, folder):
+    """Compile the model with and without the supply ports, then run the bench on it."""
+    (folder / "bench.v").write_text(bench)
+    run(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", "powered.vvp", path.name], folder)
+    run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", path.name], folder)
+    output = run(["vvp", "-n", "bench.vvp"], folder)
+    print(output)
+    assert "FAIL" not in output
+    assert "bench passed" in output
+
+
 @needs_iverilog
 def test_decoder_model_simulates(tmp_path):
     [path] = verilog.write_models(decoder_library(tmp_path), tmp_path)
     assert specify_lines(path.read_text())[3] == "(CP => D0) = (0.148, 0.074);"
-    (tmp_path / "bench.v").write_text(DECODER_BENCH)
-
-    # compile with and without the supply ports
-    run(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", "powered.vvp", path.name], tmp_path)
-    run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", path.name], tmp_path)
-    output = run(["vvp", "-n", "bench.vvp"], tmp_path)
-    print(output)
-    assert "FAIL" not in output
-    assert "bench passed" in output
+    simulate(path, DECODER_BENCH, tmp_path)
 
 
 @needs_iverilog
 def test_case_model_with_a_condition_simulates(tmp_path):
     [path] = verilog.write_models(CASE, tmp_path)
-    (tmp_path / "bench.v").write_text(CASE_BENCH)
-    run(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", "powered.vvp", path.name], tmp_path)
-    run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", path.name], tmp_path)
-    output = run(["vvp", "-n", "bench.vvp"], tmp_path)
-    print(output)
-    assert "FAIL" not in output
-    assert "bench passed" in output
+    simulate(path, CASE_BENCH, tmp_path)
