@@ -28,7 +28,7 @@ Every delay and slew table is 7 by 7, over input transition (index_1, ns) and ou
 
 The kit's own transition index (0.01 to 1.5 ns in ratios of 2.3) was tried first. Its last step is too wide: sign-off's check between grid points found sky130_fd_sc_hd__maj3_1 8.4% off at 1.075 ns at ss_100C_1v60, because delay bends against transition there. The steps above narrow towards 1.5 ns, and every point between entries then lies within 3.7% of ngspice (below). The decoder's largest load is 0.05 pF because a line pulled up by its literal pfets after a C change reaches a slew of about 1.5 ns there at ss_100C_1v60. A line drives only the gates of the threshold modules, a few fF.
 
-Each edge is a run of its own that starts from an operating point with the related input held at its starting level, so no history of an earlier edge is left on the floating nodes of a stack. The run ends once every output has settled within 2% of its rail, and a run that has not settled by then fails. The transient uses Gear integration with a truncation tolerance of 0.15. On seven grid points of the decoder's C0 arcs at tt_025C_1v80, delays then stayed within 0.34 ps (0.63%), slews within 0.86 ps (0.65%) and energies within 0.59% of runs with reltol 1e-4, a truncation tolerance of 0.05 and a ten times finer step limit. That comparison was run once while the options were chosen, and its script is not kept in the repository.
+Each edge is a run of its own that starts from an operating point with the related input held at its starting level, so no history of an earlier edge is left on the floating nodes of a stack. The run ends once every output has settled within 2% of its rail, and a run that has not settled by then fails. The transient uses Gear integration with a truncation tolerance of 0.15, tight enough that linear interpolation between its time points agrees with sign-off's own runs (below).
 
 Side states
 -----------

@@ -18,8 +18,8 @@ KIT_REFERENCE = Path("signoff/kit_reference.toml")
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 POWERED = ("VPWR", "VPB")
 
-# Gear integration with a tight truncation tolerance keeps linear interpolation
-# between time points within 0.1 ps of a 1 ps fixed-step run.
+# Gear integration with a tight truncation tolerance, so that linear
+# interpolation between time points is accurate to well under a picosecond.
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 # Leakage is taken with gmin far below it, because the default gmin alone
@@ -43,7 +43,6 @@ RUN_TIMEOUT = 3600
 SEARCH_POINT = (3, 3)
 CAPACITANCE_POINT = (3, 0)
 STATES_PER_JOB = 2
-
 
 NUMBER = r"\d+(?:\.\d*)?|\.\d+"
 
@@ -171,14 +170,14 @@ def subckt_ports(netlist, name):
 
 @dataclass(frozen=True)
 class Run:
-    """One transient: the related pin rises, then falls, with the others held in a side state."""
+    """One grid point in one side state, run as a rising and a falling edge of the related pin."""
     state: tuple
     transition: int
     load: int
 
 
 def edge_times(transition, load, settle_per_farad):
-    """Ramp length and the time from one edge's start to the next, in s."""
+    """Ramp length and the window from the edge's start in which every output must settle, in s."""
     ramp = transition / (SLEW_HIGH - SLEW_LOW)
     half = ramp + SETTLE + settle_per_farad * load
     return ramp, half
