@@ -28,7 +28,7 @@ Every delay and slew table is 7 by 7, over input transition (index_1, ns) and ou
 
 The kit's own transition index (0.01 to 1.5 ns in ratios of 2.3) was tried first. Its last step is too wide: sign-off's check between grid points found sky130_fd_sc_hd__maj3_1 8.4% off at 1.075 ns at ss_100C_1v60, because delay bends against transition there. The steps above narrow towards 1.5 ns, and every point between entries then lies within 3.7% of ngspice (below). The decoder's largest load is 0.05 pF because a line pulled up by its literal pfets after a C change reaches a slew of about 1.5 ns there at ss_100C_1v60. A line drives only the gates of the threshold modules, a few fF.
 
-Each edge is a run of its own that starts from an operating point with the related input held at its starting level, so no history of an earlier edge is left on the floating nodes of a stack. The run ends once every output has settled within 2% of its rail, and a run that has not settled by then fails. The transient uses Gear integration with a truncation tolerance of 0.15, tight enough that linear interpolation between its time points agrees with sign-off's own runs (below).
+Each edge is a run of its own that starts from an operating point with the related input held at its starting level, so no history of an earlier edge is left on the floating nodes of a stack. A run lasts the ramp plus 1 ns plus a time for each pF of load that the cell sets (100 ns/pF for tc_bdec3_1), and every output must lie within 2% of its rail at the start and at the end, or the run fails. The transient uses Gear integration with a truncation tolerance of 0.15, tight enough that linear interpolation between its time points agrees with sign-off's own runs (below).
 
 Side states
 -----------
@@ -44,12 +44,12 @@ Internal energy is the energy drawn from VPWR and VPB over the edge, less the re
 
 A C input of the decoder moves two lines at once while CP is high, one down and one up. Each of the two arcs then carries the whole edge's energy, so a power analysis that adds both arcs counts that edge twice. The energy of a C change while CP is low, which switches only the cell's own inverter, is not in the library, because no output moves.
 
-Leakage is the power drawn from every source at an operating point with gmin at 1e-15 S, because the simulator's default gmin alone draws more than the decoder's stacks leak (72.6 pW against 1.2 pW with every input low at tt_025C_1v80). Every input state gets a leakage_power group, and cell_leakage_power is their mean.
+Leakage is the power drawn from every source at an operating point with gmin at 1e-15 S, because the simulator's default gmin alone draws more than the decoder's stacks leak. With every input low at tt_025C_1v80, sign-off's arcs check reports 72.6 pW at its configured gmin and 1.2 pW at 1e-15, and the library gives 1.2 pW. Every input state gets a leakage_power group, and cell_leakage_power is their mean.
 
 Jobs
 ----
 
-Loading the sky130 models takes about 8 s in each ngspice process, so each process runs every edge of one related pin, or of two of its side states where a pin has more. The processes run in a pool sized to the cores that the job may use, one ngspice thread each, in folders under build/characterise/CORNER/CELL/PIN. Nothing is random, so the same netlist gives the same tables on every run.
+Loading the sky130 models takes about 8 s in each ngspice process, so each process runs many edges. A pin whose arcs need a side-state search runs whole in one job, and any other pin is split into jobs of two side states each, so that the pool stays busy. The processes run in a pool sized to the cores that the job may use, one ngspice thread each, in folders under build/characterise/CORNER/CELL/PIN. Nothing is random, so the same netlist gives the same tables on every run.
 
 .. list-table:: Time of ``make characterise`` for tc_bdec3_1 at both corners
    :header-rows: 1
@@ -57,11 +57,15 @@ Loading the sky130 models takes about 8 s in each ngspice process, so each proce
    * - Machine
      - Cores
      - Jobs
-     - Wall time
-   * - the machine of this project's sessions
+     - Wall time, as the step prints it
+   * - the development machine
      - 8
      - 28
-     - 163 s (18.75 min of CPU)
+     - 162 s (19.6 min of CPU)
+   * - a clean clone in CI, pinned to 2 cores
+     - 2
+     - 28
+     - 589 s
 
 The CI log prints the time of the characterise stage on its own machine.
 
