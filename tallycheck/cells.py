@@ -119,6 +119,7 @@ def decoder_functions():
 # largest load keeps that edge's slew near 1.5 ns at ss.
 LIBRARY_CELLS = {
     "tc_bdec3_1": Cell("tc_bdec3_1", ("C0", "C1", "C2", "CP"), decoder_functions(), 0.05, 100),
+    "tc_and2b_1": Cell("tc_and2b_1", ("A_N", "B"), {"X": "!A_N&B"}, 0.15, 40),
 }
 
 # kit cells characterised from the kit's own netlists
@@ -128,6 +129,7 @@ KIT_CELLS = {
                                      0.146494, 40),
     "sky130_fd_sc_hd__maj3_1": Cell("sky130_fd_sc_hd__maj3_1", ("A", "B", "C"),
                                     {"X": "(A&B)|(A&C)|(B&C)"}, 0.15565, 40),
+    "sky130_fd_sc_hd__and2b_1": Cell("sky130_fd_sc_hd__and2b_1", ("A_N", "B"), {"X": "!A_N&B"}, 0.169383, 40),
 }
 
 

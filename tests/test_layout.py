@@ -1,18 +1,20 @@
 """Layout and abstract step tests."""
 
+import math
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from conftest import project_build
+from conftest import CELL_PORTS, project_build
 from tallycheck import config, layout, template
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "tc_bdec3_1"
 SITE_WIDTH = 0.48
 MAX_SITES = 56
+MET1_PITCH = 0.37
 
 # a cell of the given width with nothing but its rails and wells
 WIDE_CELL = """# tc_wide_1 test cell
@@ -37,8 +39,8 @@ def built(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     with project_build(build):
         template.write_template(output=build / "template.tcl")
-        layout.draw_cells([CELL])
-        layout.abstract_cells([CELL])
+        layout.draw_cells(list(CELL_PORTS))
+        layout.abstract_cells(list(CELL_PORTS))
     return build
 
 
@@ -54,25 +56,28 @@ def fake_root(tmp_path, sites):
     return root, build
 
 
-def test_views_written(built):
-    for path in (built / "mag" / f"{CELL}.mag", built / "gds" / f"{CELL}.gds", built / "lef" / f"{CELL}.lef"):
+@pytest.mark.parametrize("cell", CELL_PORTS)
+def test_views_written(built, cell):
+    for path in (built / "mag" / f"{cell}.mag", built / "gds" / f"{cell}.gds", built / "lef" / f"{cell}.lef"):
         assert path.is_file() and path.stat().st_size > 0, path
 
 
-def test_width_in_whole_sites(built):
-    text = (built / "mag" / f"{CELL}.mag").read_text()
+@pytest.mark.parametrize("cell", CELL_PORTS)
+def test_width_in_whole_sites(built, cell):
+    text = (built / "mag" / f"{cell}.mag").read_text()
     assert "magscale 1 2" in text
     left, bottom, right, top = mag_property(text, "FIXED_BBOX")
     width = (right - left) * 0.005
     sites = width / SITE_WIDTH
-    print(f"{CELL}: {width:.2f} um, {sites:.2f} sites")
+    print(f"{cell}: {width:.2f} um, {sites:.2f} sites")
     assert abs(sites - round(sites)) < 1e-6
     assert round(sites) <= MAX_SITES
     assert abs((top - bottom) * 0.005 - 3.33) < 1e-6
 
 
-def test_implant_hints_cover_the_width(built):
-    text = (built / "mag" / f"{CELL}.mag").read_text()
+@pytest.mark.parametrize("cell", CELL_PORTS)
+def test_implant_hints_cover_the_width(built, cell):
+    text = (built / "mag" / f"{cell}.mag").read_text()
     width = mag_property(text, "FIXED_BBOX")[2]
     nsdm = mag_property(text, "MASKHINTS_NSDM")
     psdm = mag_property(text, "MASKHINTS_PSDM")
@@ -81,13 +86,32 @@ def test_implant_hints_cover_the_width(built):
     assert nsdm[3] == psdm[1]
 
 
-def test_abstract(built):
-    text = (built / "lef" / f"{CELL}.lef").read_text()
+@pytest.mark.parametrize("cell", CELL_PORTS)
+def test_abstract(built, cell):
+    text = (built / "lef" / f"{cell}.lef").read_text()
     assert "CLASS CORE ;" in text
     assert "SITE unit ;" in text
     assert "SYMMETRY X Y ;" in text
     pins = re.findall(r"^  PIN (\S+)", text, re.MULTILINE)
-    assert sorted(pins) == sorted("C0 C1 C2 CP D0 D1 D2 D3 D4 D5 D6 D7 VPWR VGND VPB VNB".split())
+    assert sorted(pins) == sorted(CELL_PORTS[cell])
+
+
+@pytest.mark.parametrize("cell", CELL_PORTS)
+def test_signal_pins_reach_a_met1_track(built, cell):
+    text = (built / "lef" / f"{cell}.lef").read_text()
+    for pin, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1", text, re.MULTILINE | re.DOTALL):
+        if "USE SIGNAL" not in body:
+            continue
+
+        # find an li1 rectangle that holds an mcon centred on a met1 track
+        li_rectangles = re.search(r"LAYER li1 ;\n(.*?)(?:LAYER|END)", body, re.DOTALL).group(1)
+        tracks = []
+        for x1, y1, x2, y2 in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", li_rectangles):
+            first = math.ceil((float(y1) + 0.085) / MET1_PITCH - 0.5 - 1e-6)
+            last = math.floor((float(y2) - 0.085) / MET1_PITCH - 0.5 + 1e-6)
+            tracks += [round((index + 0.5) * MET1_PITCH, 3) for index in range(first, last + 1)]
+        print(f"{cell} {pin}: met1 tracks {sorted(set(tracks))}")
+        assert tracks, f"{cell} {pin} holds no via on a met1 track"
 
 
 def test_widest_cell_is_drawn(tmp_path, monkeypatch):
