@@ -4,7 +4,7 @@ TALLYCHECK = $(PYTHON) -m tallycheck
 SIGNOFF_CONFIG = signoff/tallycheck.toml
 NETLIST ?= build/extracted/tc_bdec3_1.spice
 
-.PHONY: all template netlist layout abstract extract views characterise models kit-reference kit-compare hold-sweep stuck-on studies test unit signoff clean
+.PHONY: all template netlist layout abstract extract views characterise models block kit-reference kit-compare hold-sweep stuck-on studies test unit signoff clean
 
 all: views
 
@@ -33,6 +33,10 @@ characterise:
 models:
 	$(TALLYCHECK) models
 
+# tc_link_check placed and routed on a run-time copy of the platform
+block:
+	$(TALLYCHECK) block
+
 # the characteriser on kit cells, judged against the kit's Liberty
 kit-reference:
 	$(TALLYCHECK) kit-reference
@@ -56,9 +60,9 @@ unit:
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
-# the tests: views, timing views, the kit reference, studies, unit tests and sign-off, each stage timed
+# the tests: views, timing views, the routed block, the kit reference, studies, unit tests and sign-off, each stage timed
 test:
-	@for stage in views characterise models kit-reference studies unit signoff; do \
+	@for stage in views characterise models block kit-reference studies unit signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

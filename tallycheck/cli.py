@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from tallycheck import config, measure, studies
+from tallycheck.block import BlockError
 from tallycheck.cells import FunctionError
 from tallycheck.characterise import CharacteriseError
 from tallycheck.libread import LibertyReadError
@@ -53,6 +54,11 @@ def run_models(args):
     from tallycheck import verilog
     for path in verilog.write_models(args.liberty or verilog.default_library(), args.output):
         print(f"models: wrote {path}", flush=True)
+
+
+def run_block(args):
+    from tallycheck import block
+    block.build_block()
 
 
 def run_cells(args):
@@ -108,6 +114,9 @@ def main(argv=None):
     step.add_argument("--output", default="build/verilog", help="default: build/verilog")
     step.set_defaults(func=run_models)
 
+    step = steps.add_parser("block", help="tc_link_check placed and routed into build/block")
+    step.set_defaults(func=run_block)
+
     step = steps.add_parser("cells", help="print the listed cells")
     step.set_defaults(func=run_cells)
 
@@ -124,7 +133,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (config.ConfigError, measure.MeasureError, studies.StudyError, CharacteriseError, LibertyError,
+    except (BlockError, config.ConfigError, measure.MeasureError, studies.StudyError, CharacteriseError, LibertyError,
             LibertyReadError, ModelError, FunctionError) as error:
         print(f"tallycheck: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@
 
 tallycheck is a SKY130 standard-cell library for a delay-insensitive on-chip link. The link carries 7 data bits with a 3-bit Berger check part in B1 encoding, and the library holds the totally self-checking Berger code checker of "New efficient totally self-checking Berger code checkers" (Kavousianos, Nikolos, Foukarakis, Gnardellis) and the handshake cells around it. Every cell is drawn on the sky130hs row template, so OpenROAD places and routes it next to the platform's own tap and fill cells.
 
-The first cell is the static check-bit decoder tc_bdec3_1. The rest of the checker, the handshake cells and the routed block follow; signoff/pending lists what is not built or not met yet.
+The cells so far are the static check-bit decoder tc_bdec3_1 and the wrapper's CP gate tc_and2b_1, and the routed block tc_link_check holds both. The rest of the checker and the handshake cells follow; signoff/pending lists what is not built or not met yet.
 
 ## Tools
 
@@ -13,8 +13,9 @@ The library needs these tools on the PATH, with the SKY130 process kit in `$PDK_
 | xschem | schematics and their netlists |
 | Magic | layout, GDS and LEF |
 | ngspice | simulation |
+| OpenROAD-flow-scripts, OpenROAD and KLayout | the routed block |
 | signoff | sign-off of every view |
-| Python 3.11 with numpy | the `tallycheck` package that drives the steps |
+| Python 3.11 with numpy and klayout | the `tallycheck` package that drives the steps |
 
 `signoff` judges what the project builds: DRC, abutment, LVS, extraction, LEF, originality, the routed block, the Liberty and Verilog views against ngspice, and the specification's rows. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
@@ -36,11 +37,15 @@ Characterise every listed cell at the two locked corners into build/lib/tallyche
 
 lib/ and verilog/ hold committed copies of these generated files, and sign-off compares them with the rebuilt ones.
 
+Place and route tc_link_check with every listed cell into build/block/ (doc/block.rst). The step runs the flow on a copy of the sky130hs platform that it makes in build/block/platform/, checks that the routing lies on the kit's layers, and reports the timing and antennas at both corners:
+
+    make block
+
 Run the decoder's studies on its extracted netlist: the comparison with the kit's sky130_fd_sc_hd gates, the hold sweep over 16 corner points and the stuck-on stack nfet of the design review (each writes a table to build/studies/):
 
     make studies
 
-Run the tests, which rebuild the views, characterise, run the kit reference and the studies, and then the unit tests and sign-off:
+Run the tests, which rebuild the views, characterise, route the block, run the kit reference and the studies, and then the unit tests and sign-off:
 
     make test
 
@@ -54,7 +59,8 @@ The tests need pytest, the package's test extra. The cells are listed in signoff
 | xschem/ | schematics and symbols, the source of every netlist |
 | layout/ | Magic Tcl, one script per cell and the shared procedures in tc.tcl |
 | benches/ | ngspice decks |
+| block/ | the routed block's netlist, SDC, pin placement and flow configuration |
 | lef/, lib/, verilog/ | committed views, rebuilt and compared by sign-off |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, with tests/cases for own inputs, tests/fixtures for files from elsewhere and tests/faults for planted faults |
-| doc/ | the datasheet, the characterisation notes and the design review table |
+| doc/ | the datasheet, the characterisation notes, the routed block and the design review table |
