@@ -41,4 +41,5 @@ export GPL_TIMING_DRIVEN = 0
 # a block with no clock.
 export SKIP_REPORT_METRICS = 1
 
+# fix the detailed router's seed
 export OR_SEED = 1

@@ -7,7 +7,7 @@ The timing views are made from the extracted netlist that sign-off simulates (bu
 
    make characterise   # build/lib/tallycheck__tt_025C_1v80.lib and tallycheck__ss_100C_1v60.lib
    make models         # build/verilog/CELL.v, delays from the tt library
-   make kit-reference  # the same code on three kit cells, judged against the kit's Liberty
+   make kit-reference  # the same code on four kit cells, judged against the kit's Liberty
 
 The committed views in lib/ and verilog/ are copies of these files, and sign-off compares them with the rebuilt ones. Both are generated files, so copy them again after a change rather than editing them.
 
@@ -26,7 +26,7 @@ Every delay and slew table is 7 by 7, over input transition (index_1, ns) and ou
    * - output load (pF)
      - seven points in equal ratios from 0.0005 to the cell's largest load (0.05 for tc_bdec3_1)
 
-The kit's own transition index (0.01 to 1.5 ns in ratios of 2.3) was tried first. Its last step is too wide: sign-off's check between grid points found sky130_fd_sc_hd__maj3_1 8.4% off at 1.075 ns at ss_100C_1v60, because delay bends against transition there. The steps above narrow towards 1.5 ns, and every point between entries then lies within 3.7% of ngspice (below). The decoder's largest load is 0.05 pF because a line pulled up by its literal pfets after a C change reaches a slew of about 1.5 ns there at ss_100C_1v60. A line drives only the gates of the threshold modules, a few fF.
+The kit's own transition index (0.01 to 1.5 ns in ratios of 2.3) was tried first. Its last step is too wide: sign-off's check between grid points found sky130_fd_sc_hd__maj3_1 8.4% off at 1.075 ns at ss_100C_1v60, because delay bends against transition there. The steps above narrow towards 1.5 ns, and every point between entries that sign-off checked then lies within 3.5% of ngspice (below). The decoder's largest load is 0.05 pF because a line pulled up by its literal pfets after a C change reaches a slew of about 1.5 ns there at ss_100C_1v60. A line drives only the gates of the threshold modules, a few fF.
 
 Each edge is a run of its own that starts from an operating point with the related input held at its starting level, so no history of an earlier edge is left on the floating nodes of a stack. A run lasts the ramp plus 1 ns plus a time for each pF of load that the cell sets (100 ns/pF for tc_bdec3_1), and every output must lie within 2% of its rail at the start and at the end, or the run fails. The transient uses Gear integration with a truncation tolerance of 0.15, tight enough that linear interpolation between its time points agrees with sign-off's own runs (below).
 
@@ -49,9 +49,9 @@ Leakage is the power drawn from every source at an operating point with gmin at 
 Jobs
 ----
 
-Loading the sky130 models takes about 8 s in each ngspice process, so each process runs many edges. A pin whose arcs need a side-state search runs whole in one job, and any other pin is split into jobs of two side states each, so that the pool stays busy. The processes run in a pool sized to the cores that the job may use, one ngspice thread each, in folders under build/characterise/CORNER/CELL/PIN. Nothing is random, so the same netlist gives the same tables on every run.
+Loading the sky130 models takes about 8 s in each ngspice process, so each process runs many edges. A pin whose arcs need a side-state search runs whole in one job. Any other pin is split into jobs of a few side states over the whole grid: four on one or two workers, where fewer model loads finish sooner, and two on more workers, so that the pool stays busy. The states in which the pin moves no output give only its capacitance, at one grid point, and run in the pin's last job. The processes run in a pool sized to the cores that the job may use, one ngspice thread each, in folders under build/characterise/CORNER/CELL/PIN. Nothing is random, so the same netlist gives the same tables on every run, and the libraries written with two and with eight workers are identical.
 
-.. list-table:: Time of ``make characterise`` for tc_bdec3_1 at both corners
+.. list-table:: Time of ``python3 -m tallycheck characterise`` for tc_bdec3_1 and tc_and2b_1 at both corners
    :header-rows: 1
 
    * - Machine
@@ -61,13 +61,13 @@ Loading the sky130 models takes about 8 s in each ngspice process, so each proce
    * - the development machine
      - 8
      - 28
-     - 162 s (19.6 min of CPU)
-   * - a clean clone in CI, pinned to 2 cores
+     - 249 s (26.5 min of CPU)
+   * - the development machine, under ``taskset -c 2,3``
      - 2
-     - 28
-     - 589 s
+     - 18
+     - 543 s (17.8 min of CPU)
 
-The CI log prints the time of the characterise stage on its own machine.
+The same work takes 26.5 min of CPU on eight workers against 17.8 min on two, partly from ten more model loads and mostly because each process runs slower while eight run together. The CI log prints the time of the characterise stage on its own machine.
 
 Agreement with sign-off
 -----------------------
@@ -77,7 +77,7 @@ Sign-off's arcs check simulates the tables again at chosen grid points with its 
 The kit reference
 -----------------
 
-signoff/kit_reference.toml is a configuration of kind models for sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__maj3_1. ``make kit-reference`` characterises the three cells from the kit's own netlists (sky130_fd_sc_hd.spice) with the same code into build/kit_reference/lib/, and sign-off's reference check compares every delay and slew entry with the kit's Liberty of that corner.
+signoff/kit_reference.toml is a configuration of kind models for sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__and2b_1. ``make kit-reference`` characterises the four cells from the kit's own netlists (sky130_fd_sc_hd.spice) with the same code into build/kit_reference/lib/, and sign-off's reference check compares every delay and slew entry with the kit's Liberty of that corner.
 
 .. list-table:: Median error against the kit's Liberty, from ``make kit-reference`` with the index above
    :header-rows: 1
@@ -88,16 +88,16 @@ signoff/kit_reference.toml is a configuration of kind models for sky130_fd_sc_hd
      - Bar
      - Furthest cell
    * - tt_025C_1v80
-     - 1372
-     - 10.4%
+     - 1764
+     - 11.8%
      - 25%
-     - sky130_fd_sc_hd__maj3_1, 14.1%
+     - sky130_fd_sc_hd__and2b_1, 16.9%
    * - ss_100C_1v60
-     - 1372
-     - 23.5%
+     - 1764
+     - 24.1%
      - 25%
      - sky130_fd_sc_hd__maj3_1, 28.5%
 
-The bar is sign-off's for netlists without parasitics. The error at ss_100C_1v60 is close to it, and it has a direction: the tables made here are faster than the kit's, most of all where an nfet pulls the output down (median ratio of cell_fall 0.66 for maj3_1, 0.71 for nand3_1 and 0.75 for inv_1). Sign-off's arcs check runs the same netlists with the same models and agrees with these tables within 0.4% at the grid points it checked and within 3.7% between them, so the difference lies between the device models on this machine and those behind the kit's Liberty, not in the measurement. The per-entry ratios are in build/signoff/kit_reference/models/reference.CORNER.csv after a run.
+The bar is sign-off's for netlists without parasitics. The error at ss_100C_1v60 is close to it, and it has a direction: the tables made here are faster than the kit's, most of all where an nfet pulls the output down (median ratio of cell_fall at ss_100C_1v60 0.64 for and2b_1, 0.66 for maj3_1, 0.71 for nand3_1 and 0.75 for inv_1). Sign-off's arcs check runs the same netlists with the same models and agrees with these tables within 0.6% at the grid points it checked and within 3.5% between them, so the difference lies between the device models on this machine and those behind the kit's Liberty, not in the measurement. The per-entry ratios are in build/signoff/kit_reference/models/reference.CORNER.csv after a run.
 
 The energies of sky130_fd_sc_hd__maj3_1 are 13% above sign-off's at tt_025C_1v80 (18.87 fJ against 16.64 fJ for a rise and a fall from C). Its rise_power and fall_power come from the side states of its rise and fall delays, which differ, while sign-off takes both edges in one state. Sign-off compares energy only roughly for kind models, and the check passes.

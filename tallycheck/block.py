@@ -13,7 +13,6 @@ from tallycheck import config
 PLATFORM = "sky130hs"
 MAPPING_PLATFORM = "sky130hd"
 FLOW_TIMEOUT = 1800
-SEED = 1
 
 # the kit's GDS layers that a routed block may hold outside its cells
 KIT_LAYERS = {
@@ -114,7 +113,6 @@ def run_flow(home, platform, folder):
         f"REPORTS_DIR={folder / 'reports'}",
         f"OBJECTS_DIR={folder / 'objects'}",
         f"NUM_CORES={config.workers_present()}",
-        f"OR_SEED={SEED}",
     ]
     command = ["make", "--no-print-directory", "-f", str(home / "Makefile"), *variables]
     print(f"block: {' '.join(command)}", flush=True)

@@ -42,7 +42,6 @@ RUN_TIMEOUT = 3600
 # the grid point of the side-state search and of the input capacitance
 SEARCH_POINT = (3, 3)
 CAPACITANCE_POINT = (3, 0)
-STATES_PER_JOB = 2
 
 NUMBER = r"\d+(?:\.\d*)?|\.\d+"
 
@@ -403,8 +402,8 @@ def choose_states(arcs, results):
 class PinJob:
     """Runs of one related pin at one corner in one ngspice process, or two with a side-state search.
 
-    A pin whose arcs each have one side state is split into parts of at most
-    STATES_PER_JOB states, so that the pool stays busy; a pin with a search runs whole.
+    A pin whose arcs each have one side state is split into parts of a few
+    states, so that the pool stays busy; a pin with a search runs whole.
     """
 
     def __init__(self, target, corner, related, folder, models, init, part=None):
@@ -462,7 +461,15 @@ def capacitance_runs(cell, related):
     return [Run(state, *CAPACITANCE_POINT) for state in cell.states(others)]
 
 
-def pin_jobs(target, corner, related, folder, models, init):
+def states_per_job(workers):
+    """Side states of a pin that one job runs over the whole grid."""
+    # Every job spends about 8 s loading the models. Two workers finish
+    # sooner with fewer loads, more workers with smaller jobs that keep them
+    # all busy.
+    return 4 if workers <= 2 else 2
+
+
+def pin_jobs(target, corner, related, folder, models, init, per_job=2):
     """The jobs of one related pin: whole with a search, else in parts of a few side states."""
     cell = target.cell
     arcs = [arc for arc in cell.arcs() if arc.related_pin == related]
@@ -471,20 +478,15 @@ def pin_jobs(target, corner, related, folder, models, init):
     if any(len(arc.side_states) > 1 for arc in arcs):
         return [PinJob(target, corner, related, folder, models, init)]
     states = _unique(arc.side_states[0] for arc in arcs)
+    groups = [[Run(state, transition, load) for state in states[start:start + per_job]
+               for transition in range(len(cell.transitions)) for load in range(len(cell.loads))]
+              for start in range(0, len(states), per_job)]
+
+    # the states that move no output give only the capacitance, in the last job
     others = tuple(pin for pin in cell.inputs if pin != related)
-    extra = [state for state in cell.states(others) if state not in states]
-    groups = [states[start:start + STATES_PER_JOB] for start in range(0, len(states), STATES_PER_JOB)]
-    if extra:
-        groups.append(extra)
-    jobs = []
-    for number, group in enumerate(groups):
-        if group is extra:
-            runs = [Run(state, *CAPACITANCE_POINT) for state in group]
-        else:
-            runs = [Run(state, transition, load) for state in group
-                    for transition in range(len(cell.transitions)) for load in range(len(cell.loads))]
-        jobs.append(PinJob(target, corner, related, Path(folder) / f"part{number}", models, init, tuple(runs)))
-    return jobs
+    groups[-1] += [Run(state, *CAPACITANCE_POINT) for state in cell.states(others) if state not in states]
+    return [PinJob(target, corner, related, Path(folder) / f"part{number}", models, init, tuple(runs))
+            for number, runs in enumerate(groups)]
 
 
 def pin_tables(cell, related, chosen, results, vdd):
@@ -584,6 +586,7 @@ def characterise(targets, corner_list, folder, library_folder, library_prefix, w
     models = studies.kit_path(MODELS, "model library")
     init = studies.kit_path(KIT_INIT, "ngspice start-up file")
     workers = workers or config.workers_present()
+    per_job = states_per_job(workers)
     for target in targets:
         if not Path(target.netlist).is_file():
             raise CharacteriseError(f"{target.netlist}: netlist not found")
@@ -594,7 +597,7 @@ def characterise(targets, corner_list, folder, library_folder, library_prefix, w
         for target in targets:
             base = Path(folder) / corner.name / target.cell.name
             for pin in target.cell.inputs:
-                for number, job in enumerate(pin_jobs(target, corner, pin, base / pin, models, init)):
+                for number, job in enumerate(pin_jobs(target, corner, pin, base / pin, models, init, per_job)):
                     jobs.append(((corner.name, target.cell.name, pin, str(number)), job))
             jobs.append(((corner.name, target.cell.name, "leakage"),
                          LeakageJob(target, corner, base, models, init)))

@@ -428,14 +428,31 @@ def nand2_target():
     return characterise.Target(NAND2, NETLIST, 5.0048)
 
 
-def test_pin_jobs_split_single_state_pins(tmp_path):
-    jobs = characterise.pin_jobs(nand2_target(), CORNER, "A", tmp_path, "models.lib", "spinit")
-    sizes = [len(job.part) for job in jobs]
-    print(f"A of the NAND2: parts of {sizes} runs")
-    assert sizes == [49, 1]
-    assert {run.state for run in jobs[0].part} == {(("B", True),)}
-    assert jobs[1].part == (Run((("B", False),), *characterise.CAPACITANCE_POINT),)
-    assert [job.folder.name for job in jobs] == ["part0", "part1"]
+def test_pin_jobs_put_the_capacitance_in_the_last_part(tmp_path):
+    [job] = characterise.pin_jobs(nand2_target(), CORNER, "A", tmp_path, "models.lib", "spinit")
+    print(f"A of the NAND2: one part of {len(job.part)} runs")
+    assert len(job.part) == 50
+    assert {run.state for run in job.part[:49]} == {(("B", True),)}
+    assert job.part[49] == Run((("B", False),), *characterise.CAPACITANCE_POINT)
+    assert job.folder.name == "part0"
+
+
+@pytest.mark.parametrize("per_job, sizes", [(1, [49, 49, 49, 49 + 4]), (2, [98, 98 + 4]), (3, [147, 49 + 4]),
+                                            (4, [196 + 4])])
+def test_pin_jobs_split_single_state_pins(tmp_path, per_job, sizes):
+    cell = cells.LIBRARY_CELLS["tc_bdec3_1"]
+    target = characterise.Target(cell, NETLIST, 87.912)
+    jobs = characterise.pin_jobs(target, CORNER, "C0", tmp_path, "models.lib", "spinit", per_job)
+    print(f"C0 of the decoder, {per_job} states a job: parts of {[len(job.part) for job in jobs]} runs")
+    assert [len(job.part) for job in jobs] == sizes
+    assert [job.folder.name for job in jobs] == [f"part{number}" for number in range(len(sizes))]
+    grid_states = [run.state for job in jobs for run in job.part if (run.transition, run.load) != characterise.CAPACITANCE_POINT]
+    assert len(set(grid_states)) == 4
+
+
+@pytest.mark.parametrize("workers, states", [(1, 4), (2, 4), (3, 2), (8, 2)])
+def test_states_per_job_follow_the_workers(workers, states):
+    assert characterise.states_per_job(workers) == states
 
 
 def test_pin_jobs_keep_a_searched_pin_whole(tmp_path):

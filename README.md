@@ -29,7 +29,7 @@ Sign-off simulates netlists with wiring capacitance only. To extract with wire r
 
     python3 -m tallycheck extract --parasitics rc
 
-Characterise every listed cell at the two locked corners into build/lib/tallycheck__tt_025C_1v80.lib and build/lib/tallycheck__ss_100C_1v60.lib, write the Verilog models with delays from the tt library into build/verilog/, and run the characteriser on three kit cells against the kit's Liberty (doc/characterisation.rst):
+Characterise every listed cell at the two locked corners into build/lib/tallycheck__tt_025C_1v80.lib and build/lib/tallycheck__ss_100C_1v60.lib, write the Verilog models with delays from the tt library into build/verilog/, and run the characteriser on four kit cells against the kit's Liberty (doc/characterisation.rst):
 
     make characterise
     make models
