@@ -67,7 +67,7 @@ The block's structural netlist (block/tc_link_check.v) goes straight to the floo
      - build/lib/tallycheck__tt_025C_1v80.lib
      - the cells' timing at tt
    * - DIE_AREA, CORE_AREA
-     - 60 by 50 um, core 5 um inside
+     - 60 by 50 um, core 5 um inside, which the floorplan snaps to the sites and rows (5.28, 6.66 to 54.72, 43.29 um)
      - room for the decoder between two taps and for one strap of met4 and met5
    * - DONT_USE_CELLS
      - every sky130_fd_sc_hs cell
@@ -95,6 +95,8 @@ The block's structural netlist (block/tc_link_check.v) goes straight to the floo
      - the router's only seed is fixed
 
 With every platform cell set dont_use, the resizer's repair_design and the clock-tree synthesis stop for want of a buffer. block/no_platform_cells.tcl therefore replaces the flow's repair helpers with steps that only print that they are left out, and replaces clock_tree_synthesis while the SDC has no clock.
+
+OpenROAD warns that the cells' VPB and VNB pins lie on nwell and pwell, which the sky130hs technology LEF does not define, and leaves those pins without shapes. The wells reach VDD and VSS through the tap cells, as the kit's own tapless cells do, and the LVS of the routed block finds every device's body on its supply.
 
 After the flow, the step checks where the routing went. Every shape of the top cell and of the via cells that the flow wrote must lie on a layer of the kit (li1 67/20 and met1 68/20 up to met5 72/20, their vias, pin and label layers, and the boundary 235/4), and the top cell must hold wires on met1 and met2. A GDS streamed with the installed sky130hs technology fails this, and so does a GDS with no routing. The step then runs block/report_block.tcl in OpenROAD at tt_025C_1v80 and ss_100C_1v60 on 6_final.odb with the flow's parasitics (6_final.spef) and the library of that corner, and fails if a constrained path misses its SDC or check_antennas finds a violation.
 

@@ -72,7 +72,7 @@ The same work takes 26.5 min of CPU on eight workers against 17.8 min on two, pa
 Agreement with sign-off
 -----------------------
 
-Sign-off's arcs check simulates the tables again at chosen grid points with its own benches. In the whole run of ``signoff run signoff/tallycheck.toml`` on the libraries that ``make characterise`` wrote, every delay and slew of tc_bdec3_1 that it checked lay within 0.15% of its runs (the largest difference 129.2 ps against 129.0 ps), and every energy within 0.8%. The pin capacitances lay within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
+Sign-off's arcs check simulates the tables again at chosen grid points with its own benches. In the whole run of ``signoff run signoff/tallycheck.toml`` at the end of a clean-clone .ci/run on the libraries that ``make characterise`` wrote, every delay and slew that it checked lay within 0.15% of its runs for tc_bdec3_1 (the largest difference 129.2 ps against 129.0 ps) and within 0.11% for tc_and2b_1 (193.9 ps against 193.7 ps), and every energy within 0.8% and 0.04%. The pin capacitances lay within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
 
 The kit reference
 -----------------

@@ -63,12 +63,12 @@ The figures in this table are the review's own, from "Design review of the tally
      - Each ngspice process spends about 8 s loading the models, so one job per grid point would take about 93 hours for tc_bthr7_1.
      - high
      - One process per cell and corner (or pin) loops over points and states in its control block. Side states are searched at one point.
-     - to come with the characteriser (CI stage time within 12 minutes on 2 cores)
+     - the characterise stage time in the CI log (within 12 minutes on 2 cores with four side states a job; the budget row of the pending list holds the figures)
    * - 10
      - With the paper's sizing at L = 1 um tc_bthr7_1 is about 70 um wide, more than the 27.5 um between taps.
      - high
      - Row cells are at most 56 sites (26.88 um) wide, and the unit sizes are chosen against that limit.
-     - to come with tc_bthr7_1 (sign-off drc and routed). The decoder is 45 sites wide and passes drc between taps.
+     - to come with tc_bthr7_1 (sign-off drc and routed). The decoder is 55 sites wide (26.40 um in its LEF) and passes drc between taps.
    * - 11
      - The module's static current swamps its switching energy, so the energy depends on the window and on the leakage subtracted.
      - medium
@@ -103,17 +103,17 @@ The figures in this table are the review's own, from "Design review of the tally
      - A routed block holding sky130_fd_sc_hs__buf_1 fails at once, because that cell has no netlist on this machine.
      - high
      - The block holds tallycheck cells only, with the platform's tap and fill cells, and the flow adds no buffers or resizer cells.
-     - to come with the block (sign-off routed)
+     - sign-off routed on tc_link_check (LVS 78 devices match); every platform cell is dont_use and the flow's repair, clock-tree and antenna-repair steps are left out (doc/block.rst)
    * - 18
      - The installed sky130hs KLayout technology streams the routing to unmapped layers, so the routed DRC passes on nothing and LVS finds every net open.
      - high
      - The flow runs on a run-time copy of the platform that takes its layer mapping from sky130hd.
-     - to come with the block (sign-off routed)
+     - sign-off routed (DRC in Magic and KLayout, LVS); the block step fails on any routing shape off the kit's layers or on a top cell without met1 and met2 wires (tests/test_block.py)
    * - 19
      - Magic grows nsdm and psdm only around each diffusion, so a clean cell fails next to the tap and fill cells. Saving with a folder in the name renames the cell.
      - medium
      - Every cell sets MASKHINTS_NSDM and MASKHINTS_PSDM over its full width, and Magic saves from inside the output folder.
-     - sign-off abutment, which passes on tc_bdec3_1 with the tap, fill and buf_1 cells
+     - sign-off abutment, which passes on tc_bdec3_1 and tc_and2b_1 with the tap, fill and buf_1 cells, and sign-off routed, where both sit among the tap and fill cells
 
 Second review
 -------------

@@ -121,6 +121,8 @@ def run_flow(home, platform, folder):
         try:
             result = subprocess.run(command, cwd=home, stdout=handle, stderr=subprocess.STDOUT,
                                     stdin=subprocess.DEVNULL, timeout=FLOW_TIMEOUT)
+        except FileNotFoundError:
+            raise BlockError("make is not on PATH") from None
         except subprocess.TimeoutExpired:
             raise BlockError(f"the flow took over {FLOW_TIMEOUT} s, see {log}") from None
     seconds = time.monotonic() - start

@@ -97,6 +97,23 @@ def test_flow_home_missing(monkeypatch, tmp_path):
         block.flow_home()
 
 
+@pytest.mark.parametrize("recipe, message", [
+    ("\texit 3\n", "the flow exited 2 after"),
+    ("\ttouch $(RESULTS_DIR)/6_final.odb\n", "6_final.odb was not written"),
+    ("\techo routed > $(RESULTS_DIR)/6_final.odb\n", "6_final.gds was not written"),
+])
+def test_flow_that_fails_or_writes_nothing(tmp_path, monkeypatch, recipe, message):
+    home = tmp_path / "flow"
+    home.mkdir()
+    (home / "Makefile").write_text("all:\n" + recipe)
+    folder = tmp_path / "block"
+    folder.mkdir()
+    monkeypatch.setattr(block.config, "root", lambda: tmp_path)
+    with pytest.raises(block.BlockError, match=message) as caught:
+        block.run_flow(home, tmp_path / "platform", folder)
+    print(str(caught.value).splitlines()[0])
+
+
 def write_gds(path, top_layers=((68, 20), (69, 20)), via_layers=((68, 44),), cell_layers=((64, 20),),
               extra_top=False):
     import klayout.db as db
