@@ -116,7 +116,7 @@ After the flow, the step checks where the routing went. Every shape of the top c
    * - sign-off routed check
      - DRC clean in Magic and KLayout, LVS 78 devices match, both cells as now drawn
 
-The flow time is the one that ``python3 -m tallycheck block`` printed for the run above on this machine, and the CI log prints the whole step as "stage block".
+The flow time is the one that ``python3 -m tallycheck block`` printed for the run above on this machine. In clean-clone runs of .ci/run the flow took 122 s on 8 cores and 164 s pinned to 2 cores, and the CI log prints the whole step as "stage block".
 
 Timing
 ------

@@ -66,6 +66,14 @@ Loading the sky130 models takes about 8 s in each ngspice process, so each proce
      - 2
      - 18
      - 543 s (17.8 min of CPU)
+   * - a clean clone in CI, 8 cores
+     - 8
+     - 28
+     - 194 s
+   * - a clean clone in CI, pinned to 2 cores
+     - 2
+     - 18
+     - 686 s
 
 The same work takes 26.5 min of CPU on eight workers against 17.8 min on two, partly from ten more model loads and mostly because each process runs slower while eight run together. The CI log prints the time of the characterise stage on its own machine.
 
