@@ -483,8 +483,7 @@ def pin_jobs(target, corner, related, folder, models, init, per_job=2):
               for start in range(0, len(states), per_job)]
 
     # the states that move no output give only the capacitance, in the last job
-    others = tuple(pin for pin in cell.inputs if pin != related)
-    groups[-1] += [Run(state, *CAPACITANCE_POINT) for state in cell.states(others) if state not in states]
+    groups[-1] += [run for run in capacitance_runs(cell, related) if run.state not in states]
     return [PinJob(target, corner, related, Path(folder) / f"part{number}", models, init, tuple(runs))
             for number, runs in enumerate(groups)]
 
