@@ -4,7 +4,7 @@ TALLYCHECK = $(PYTHON) -m tallycheck
 SIGNOFF_CONFIG = signoff/tallycheck.toml
 NETLIST ?= build/extracted/tc_bdec3_1.spice
 
-.PHONY: all template netlist layout abstract extract views characterise models block kit-reference kit-compare hold-sweep stuck-on studies test unit signoff clean
+.PHONY: all template netlist layout abstract extract views characterise models block kit-reference kit-compare hold-sweep stuck-on studies sizing test unit signoff clean
 
 all: views
 
@@ -53,6 +53,10 @@ stuck-on:
 	$(TALLYCHECK) stuck-on --netlist $(NETLIST)
 
 studies: kit-compare hold-sweep stuck-on
+
+# threshold module sizing into doc/sizing.rst and xschem/tc_bthr7_1_sizes.toml
+sizing:
+	$(TALLYCHECK) sizing
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -3,12 +3,12 @@ Design review
 
 The plan of the library was reviewed before its cells were drawn. That review looked for failures in ordinary operation, at the limits and mode changes, and in the budgets, and a feasibility run of the flow added three findings of its own. A second review came back to the decoder, the threshold module and the wrapper while the first decoder was being drawn, and a third set of findings (rows 20 to 30) followed once that precharged decoder had been measured. They led to the static decoder that the library has now. This page gives each finding with its fix and the test or run that covers it, and you can repeat every figure with the run named beside it.
 
-Only the check-bit decoder tc_bdec3_1 exists so far, as a schematic, a layout, a LEF abstract and a Verilog model. Sign-off passes drc, abutment, lvs, pex, lef, original and logic on it, and the decoder_hold row of the specification. Every other test named below comes with the part that it tests, and until then that part has a row in the pending list.
+The cells so far are the check-bit decoder tc_bdec3_1 and the CP gate tc_and2b_1, both routed in the first cut of tc_link_check, and the threshold module has been sized by the study in doc/sizing.rst. Every other test named below comes with the part that it tests, and until then that part has a row in the pending list.
 
 First review
 ------------
 
-The figures in this table are the review's own, from "Design review of the tallycheck plan". They were not run again here.
+The failing cases and fixes in this table give the review's own figures, from "Design review of the tallycheck plan", which were not run again here. The last column names the project's test or run that covers each case, with its figures where it exists.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The figures in this table are the review's own, from "Design review of the tally
      - At threshold 7 the paper's output inverter has no pm_7 width that works at both tt (16.75 to 19.5 um) and ss (14.5 to 16.75 um) at L = 0.15 um, so 1111111/000 reads 00 at ss or a word of weight 6 escapes at tt.
      - high
      - N is compared with a replica node R (one pull-up unit against one pull-down unit) by a static comparator. pm_i is i - 0.5 units and pm_I one unit.
-     - to come with the sizing study (margins at five corners and with mismatch) and the checker bench at tt and ss
+     - the sizing study (doc/sizing.rst, python3 -m tallycheck sizing): with the inverter of ratio 2 the pm_7 window is 7.46 to 7.54 um at tt and 6.06 to 6.25 um at ss and empty at ff and sf, so no width serves both; the chosen replica unit keeps 28.8 mV of margin at sf and 62.8 mV at ss on the schematic-level module. The checker bench at tt and ss comes with tc_bthr7_1
    * - 2
      - A non-code word with 1 <= W < m passes through 01 or 10 on its way from 11 to 00, so VALID pulses and DONE latches. 441 of the 896 non-code words are exposed.
      - high
@@ -43,12 +43,12 @@ The figures in this table are the review's own, from "Design review of the tally
      - Relation (4) taken over i = 0 to 7 has an empty interval at i = 0 and asks for k = 8 at i = 7.
      - medium
      - nm_0 is counted in the D0 row, relation (3) is printed for i = 1 to 7, and i = 7 has no upper bound.
-     - to come with the sizing study and its unit test against a hand calculation
+     - relation3 and relation4 in tallycheck/squarelaw.py, with tests/test_squarelaw.py against a hand calculation; doc/sizing.rst prints both relations at tt and ss
    * - 6
      - A larger inverter ratio passes the square-law bound on k while the simulated bound falls (7.99 to 5.50 at a ratio of 16).
      - medium
      - The study prints the simulated windows beside the bound, and only simulated margins count.
-     - to come with the sizing study report
+     - doc/sizing.rst, bound on k against the inverter ratio: at tt the square-law bound rises from 5.75 to 9.94 over ratios 0.125 to 32, while the simulated bound peaks at 7.04 at a ratio of 2 and falls to 5.12
    * - 7
      - With CP high a change of C discharges a second D line, which cannot recover, so a combinational view of the decoder is false.
      - medium
@@ -92,13 +92,13 @@ The figures in this table are the review's own, from "Design review of the tally
    * - 15
      - 54 half-unit pmos fingers take 30 to 42 um, more than the 26.88 um limit.
      - high
-     - pm_i is drawn as i - 1 whole fingers and one half finger (31 fingers in all), and the margins are measured again at that unit.
-     - to come with the sizing study at the drawable unit and tc_bthr7_1 (sign-off drc and routed)
+     - pm_i is drawn as i - 1 whole fingers and one half finger (30 pull-up fingers with pm_I), and the margins are measured again at that unit.
+     - doc/sizing.rst: the 44 pfet fingers of the module at the chosen unit take 23.22 um (49 sites) by the row's pitches, and the margins are those of that drawable unit. Sign-off drc and routed come with tc_bthr7_1
    * - 16
      - A replica of one unit gives N - R a sigma of 11.5 mV at tt and 30 mV at ss, so the least margin is only 3.1 to 4.4 sigma.
      - medium
      - R is several whole units placed among the devices of N, and the least margin must be at least 4.5 sigma of N - R plus the comparator offset.
-     - to come with the sizing study (mismatch at tt, ss, sf and fs) and a mismatch run of the checker bench
+     - doc/sizing.rst, 40 mismatch samples at tt, ss, sf and fs with 4 replica units: the least margin is 1.44 sigma at sf, against 4.5, so the case stays open (pending row study:sizing:margin_sigma). A mismatch run of the checker bench comes with tc_bthr7_1
    * - 17
      - A routed block holding sky130_fd_sc_hs__buf_1 fails at once, because that cell has no netlist on this machine.
      - high

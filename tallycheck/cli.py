@@ -9,6 +9,7 @@ from tallycheck.cells import FunctionError
 from tallycheck.characterise import CharacteriseError
 from tallycheck.libread import LibertyReadError
 from tallycheck.liberty import LibertyError
+from tallycheck.squarelaw import FitError
 from tallycheck.verilog import ModelError
 
 
@@ -77,6 +78,11 @@ def run_stuck_on(args):
     studies.stuck_on(args.netlist, args.workers)
 
 
+def run_sizing(args):
+    from tallycheck import sizing
+    sizing.run_study(args.workers, args.doc, args.sizes)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tallycheck")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -130,11 +136,18 @@ def main(argv=None):
         step.add_argument("--workers", type=int, default=None, help="default: the number of CPUs")
         step.set_defaults(func=func)
 
+    step = steps.add_parser("sizing", help="sizing study of the threshold module into doc/sizing.rst and "
+                            "xschem/tc_bthr7_1_sizes.toml")
+    step.add_argument("--workers", type=int, default=None, help="default: the cores present")
+    step.add_argument("--doc", default=None, help="default: doc/sizing.rst")
+    step.add_argument("--sizes", default=None, help="default: xschem/tc_bthr7_1_sizes.toml")
+    step.set_defaults(func=run_sizing)
+
     args = parser.parse_args(argv)
     try:
         args.func(args)
     except (BlockError, config.ConfigError, measure.MeasureError, studies.StudyError, CharacteriseError, LibertyError,
-            LibertyReadError, ModelError, FunctionError) as error:
+            LibertyReadError, ModelError, FunctionError, FitError) as error:
         print(f"tallycheck: {error}", file=sys.stderr)
         return 1
     return 0

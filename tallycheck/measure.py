@@ -55,7 +55,7 @@ def read_wrdata(path):
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: a vector name is repeated in the header")
     for name in names:
-        if _number(name) is not None:
+        if to_number(name) is not None:
             raise MeasureError(f"{path}: the header holds the number {name}, not a vector name")
     if len(lines) < 2:
         raise MeasureError(f"{path}: no data rows")
@@ -65,7 +65,7 @@ def read_wrdata(path):
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(names):
             raise MeasureError(f"{path}: line {number} has {len(words)} values for {len(names)} vectors")
-        values = [_number(word) for word in words]
+        values = [to_number(word) for word in words]
         if None in values:
             raise MeasureError(f"{path}: line {number} holds '{words[values.index(None)]}', not a number")
         rows.append(values)
@@ -73,7 +73,8 @@ def read_wrdata(path):
     return Waves(path, {name: table[:, column] for column, name in enumerate(names)})
 
 
-def _number(word):
+def to_number(word):
+    """A word as a finite number, or None."""
     try:
         value = float(word)
     except ValueError:
@@ -92,7 +93,7 @@ def printed_figures(log_text, names, log):
     for name in names:
         if name not in found:
             raise MeasureError(f"{log}: {name} was not printed")
-        value = _number(found[name])
+        value = to_number(found[name])
         if value is None:
             raise MeasureError(f"{log}: {name} = {found[name]} is not a number")
         figures[name] = value

@@ -8,7 +8,7 @@ import time as clock
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from tallycheck import config, faults, measure
+from tallycheck import config, faults, measure, squarelaw
 
 CELL = "tc_bdec3_1"
 KIT_CELL = "kit_bdec3"
@@ -151,25 +151,32 @@ class Job:
         return self.function(self.files, process, temp, vdd)
 
 
-def run_pool(job, points, workers, label):
-    """Run one job per point in a process pool. Returns {point: (result or None, error or None, seconds)}."""
+def run_tasks(tasks, workers, label):
+    """Run named calls, {name: (function, arguments)}, in a process pool.
+    Returns {name: (result or None, error or None, seconds)}."""
     outcomes = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_timed, job, *point): point for point in points}
+        futures = {pool.submit(_timed, function, *arguments): name for name, (function, arguments) in tasks.items()}
         for future in as_completed(futures):
-            point = futures[future]
+            name = futures[future]
             result, error, seconds = future.result()
-            outcomes[point] = (result, error, seconds)
+            outcomes[name] = (result, error, seconds)
             state = "done" if error is None else f"failed: {error}"
-            print(f"{label}: {corner_name(*point)} {state} ({seconds:.0f} s)", flush=True)
+            print(f"{label}: {name} {state} ({seconds:.0f} s)", flush=True)
     return outcomes
 
 
-def _timed(job, *point):
+def run_pool(job, points, workers, label):
+    """Run one job per point in a process pool. Returns {point: (result or None, error or None, seconds)}."""
+    outcomes = run_tasks({corner_name(*point): (job, point) for point in points}, workers, label)
+    return {point: outcomes[corner_name(*point)] for point in points}
+
+
+def _timed(job, *arguments):
     start = clock.monotonic()
     try:
-        return job(*point), None, clock.monotonic() - start
-    except (StudyError, measure.MeasureError, config.ConfigError) as error:
+        return job(*arguments), None, clock.monotonic() - start
+    except (StudyError, measure.MeasureError, config.ConfigError, squarelaw.FitError) as error:
         return None, str(error), clock.monotonic() - start
 
 

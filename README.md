@@ -45,11 +45,15 @@ Run the decoder's studies on its extracted netlist: the comparison with the kit'
 
     make studies
 
+Size the threshold module of the checker: relation (3) of the checker paper recomputed for SKY130, the window of pm_7 with the paper's inverter at five corners, and the replica design with its margins, mismatch, static current and verdict delay. The study writes doc/sizing.rst and the sizes file xschem/tc_bthr7_1_sizes.toml, both committed. It took 143 to 177 s on 8 cores and 336 s pinned to 2 cores, more than the share of the studies in the CI budget, so `make test` runs its unit tests (on level 1 stand-in devices) but not the study itself:
+
+    make sizing
+
 Run the tests, which rebuild the views, characterise, route the block, run the kit reference and the studies, and then the unit tests and sign-off:
 
     make test
 
-The tests need pytest, the package's test extra. The cells are listed in signoff/tallycheck.toml, and the Makefile has one target for each step of the flow.
+The tests need pytest and docutils, the package's test extra. The cells are listed in signoff/tallycheck.toml, and the Makefile has one target for each step of the flow.
 
 ## Layout of the repository
 
@@ -63,4 +67,4 @@ The tests need pytest, the package's test extra. The cells are listed in signoff
 | lef/, lib/, verilog/ | committed views, rebuilt and compared by sign-off |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, with tests/cases for own inputs, tests/fixtures for files from elsewhere and tests/faults for planted faults |
-| doc/ | the datasheet, the characterisation notes, the routed block and the design review table |
+| doc/ | the datasheet, the characterisation notes, the sizing study of the threshold module, the routed block and the design review table |
