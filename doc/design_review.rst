@@ -93,7 +93,7 @@ The failing cases and fixes in this table give the review's own figures, from "D
      - 54 half-unit pmos fingers take 30 to 42 um, more than the 26.88 um limit.
      - high
      - pm_i is drawn as i - 1 whole fingers and one half finger (30 pull-up fingers with pm_I), and the margins are measured again at that unit.
-     - doc/sizing.rst: the 44 pfet fingers of the module at the chosen unit take 23.22 um (49 sites) by the row's pitches, and the margins are those of that drawable unit. Sign-off drc and routed come with tc_bthr7_1
+     - doc/sizing.rst: the 44 pfet fingers of the module at the chosen unit take 23.78 um (50 sites) by the row's pitches, and the margins are those of that drawable unit. Sign-off drc and routed come with tc_bthr7_1
    * - 16
      - A replica of one unit gives N - R a sigma of 11.5 mV at tt and 30 mV at ss, so the least margin is only 3.1 to 4.4 sigma.
      - medium

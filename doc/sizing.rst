@@ -6,7 +6,7 @@ Sizing of the threshold module
 
 The threshold module pulls its node N up through the pfet pm_m of the one low select line Dm and down through one nfet unit for each data bit that is high. Section 2 of "New efficient totally self-checking Berger code checkers" sizes the pull-ups by relation (3), so that an inverter reads N. This study recomputes that sizing for SKY130, finds whether one pm_7 serves both locked corners with that inverter, and sizes the replica design that the module uses instead. There a static comparator reads N against a replica node R, made of whole pull-up units against pull-down units.
 
-You can repeat the study with ``make sizing`` or ``python3 -m tallycheck sizing``, which writes this page and the sizes file xschem/tc_bthr7_1_sizes.toml. The run that wrote this page took 151 s on 8 workers. Each part runs in its own ngspice process on one thread, with the kit's combined models, and every table names the corners that it comes from. The result for the chosen unit is below.
+You can repeat the study with ``make sizing`` or ``python3 -m tallycheck sizing``, which writes this page and the sizes file xschem/tc_bthr7_1_sizes.toml. The run that wrote this page took 128 s on 8 workers. Each part runs in its own ngspice process on one thread, with the kit's combined models, and every table names the corners that it comes from. The result for the chosen unit is below.
 
 .. list-table:: Result (python3 -m tallycheck sizing, tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80)
    :header-rows: 1
@@ -22,8 +22,8 @@ You can repeat the study with ``make sizing`` or ``python3 -m tallycheck sizing`
    * - largest static current
      - 1778 uA, against the specification's stretch bound of 100 uA (missed)
    * - slowest verdict
-     - 4.21 ns from Dm falling to Q settled, at ss_100C_1v60
-   * - one pm_7 for both locked corners with the paper's inverter
+     - 4.21 ns from Dm passing 50% to the last pass of Q through 50%, at ss_100C_1v60
+   * - one pm_7 for both locked corners with the inverter of ratio 2
      - no
 
 Device parameters
@@ -589,67 +589,67 @@ Every candidate unit is screened at every corner from the output curves of its w
      - least margin mV
      - Note
    * - pfet 0.84/0.18 um (half finger 0.42), nfet 0.5/0.5 um
-     - 49
+     - 50
      - 0.56 to 1.12
      - 53.1
      - R out of range
    * - pfet 1.12/0.3 um (half finger 0.56), nfet 0.42/0.5 um
-     - 57
+     - 59
      - 0.51 to 1.13
      - 51.4
      - too wide
    * - pfet 0.84/0.18 um (half finger 0.42), nfet 0.42/0.4 um
-     - 49
+     - 50
      - 0.55 to 1.12
      - 51.0
      - R out of range
    * - pfet 0.98/0.26 um (half finger 0.49), nfet 0.42/0.5 um
-     - 55
+     - 56
      - 0.52 to 1.13
      - 49.6
      - R out of range
    * - pfet 0.98/0.18 um (half finger 0.49), nfet 0.6/0.5 um
-     - 49
+     - 50
      - 0.54 to 1.08
      - 49.3
      - R out of range
    * - pfet 0.84/0.15 um (half finger 0.42), nfet 0.5/0.4 um
-     - 47
+     - 48
      - 0.58 to 1.10
      - 49.3
      - R out of range
    * - pfet 0.84/0.18 um (half finger 0.42), nfet 0.7/0.5 um
-     - 49
+     - 50
      - 0.36 to 0.64
      - 28.8
      - chosen
    * - pfet 0.84/0.18 um (half finger 0.42), nfet 0.6/0.4 um
-     - 49
+     - 50
      - 0.35 to 0.64
      - 28.1
      - 
    * - pfet 0.98/0.18 um (half finger 0.49), nfet 0.7/0.4 um
-     - 49
+     - 50
      - 0.35 to 0.62
      - 27.6
      - 
    * - pfet 0.84/0.26 um (half finger 0.42), nfet 0.5/0.5 um
-     - 55
+     - 56
      - 0.33 to 0.60
      - 27.5
      - 
    * - pfet 0.98/0.18 um (half finger 0.49), nfet 0.84/0.5 um
-     - 49
+     - 50
      - 0.35 to 0.59
      - 27.1
      - 
    * - pfet 0.84/0.26 um (half finger 0.42), nfet 0.42/0.4 um
-     - 55
+     - 56
      - 0.33 to 0.61
      - 27.0
      - 
 
-The chosen module has 44 pfet and 17 nfet fingers, which take 23.22 um and 17.74 um of row, 49 sites of 0.48 um. The layout of the module decides its real width.
+The chosen module has 44 pfet and 17 nfet fingers, which take 23.78 um and 18.30 um of row, 50 sites of 0.48 um. The layout of the module decides its real width.
 
 Margins
 ~~~~~~~
@@ -878,6 +878,70 @@ Mismatch
      - 0 of 1200
 
 At the least state of each corner the comparator's offset takes 29% to 53% of the sum of the two sigmas.
+
+Select lines stuck high
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A select line stuck high (Appendix A.1, item 2, of the checker paper) or a stuck-on pull-up of a line leaves every D high while CP is high. With the I pin low and W = 1, pm_I (one whole finger) meets one pull-down unit, which is R's own ratio, so N sits on R but for leakage and the comparator's offset decides. With the I pin high and W = 0 no device drives N, and the leakage of the off devices sets it at the operating point, which a floating N reaches only over a time that this study does not run. The table gives how each falls on the nominal module and over the mismatch samples, where Q high reads as W at or above the threshold. With pm_I at one whole unit, I = 0, W = 1 is undecided and I = 1, W = 0 falls to Q low at every corner and in every sample. The release 2 fault campaign is to list the words that escape.
+
+.. list-table:: Every D high (python3 -m tallycheck sizing, tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80)
+   :header-rows: 1
+
+   * - State
+     - Corner
+     - N - R mV
+     - Q
+     - samples with Q high
+   * - I = 0, W = 1
+     - tt_025C_1v80
+     - 0.00
+     - low
+     - 50%
+   * - I = 0, W = 1
+     - ss_100C_1v60
+     - 0.02
+     - high
+     - 42%
+   * - I = 0, W = 1
+     - ff_n40C_1v95
+     - 0.00
+     - low
+     - not run
+   * - I = 0, W = 1
+     - sf_025C_1v80
+     - 0.00
+     - low
+     - 35%
+   * - I = 0, W = 1
+     - fs_025C_1v80
+     - 0.01
+     - low
+     - 50%
+   * - I = 1, W = 0
+     - tt_025C_1v80
+     - 1151.26
+     - low
+     - 0%
+   * - I = 1, W = 0
+     - ss_100C_1v60
+     - 1015.37
+     - low
+     - 0%
+   * - I = 1, W = 0
+     - ff_n40C_1v95
+     - 1125.97
+     - low
+     - not run
+   * - I = 1, W = 0
+     - sf_025C_1v80
+     - 1032.22
+     - low
+     - 0%
+   * - I = 1, W = 0
+     - fs_025C_1v80
+     - 1160.05
+     - low
+     - 0%
 
 Static current and verdict delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -142,11 +142,6 @@ class Unit:
     def half_width(self):
         return round(self.p_width / 2, 3)
 
-    @property
-    def ratio(self):
-        """The whole pfet's aspect over the nfet unit's."""
-        return (self.p_width / self.p_length) / (self.n_width / self.n_length)
-
     def text(self):
         return (f"pfet {self.p_width:g}/{self.p_length:g} um (half finger {self.half_width:g}), "
                 f"nfet {self.n_width:g}/{self.n_length:g} um")
@@ -221,14 +216,37 @@ def module_devices(unit, bias=BIAS_NFET):
     return network_devices(unit) + inverter + comparator_devices(bias)
 
 
+def strips(fingers):
+    """Diffusion strips that the fingers need: one for each connected set of source and drain nets, and one
+    more for each further pair of nets that an odd number of fingers meet, since a strip is a trail of them."""
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            net = parent[net]
+        return net
+
+    degree = {}
+    for device in fingers:
+        for net in (device.drain, device.source):
+            degree[net] = degree.get(net, 0) + 1
+        parent[root(device.drain)] = root(device.source)
+    odd = {}
+    for net, count in degree.items():
+        odd[root(net)] = odd.get(root(net), 0) + count % 2
+    return sum(max(1, count // 2) for count in odd.values())
+
+
 def row_widths(devices):
-    """Width in um of the pfet row and of the nfet row, one diffusion strip for each group of fingers."""
+    """Width in um of the pfet row and of the nfet row, each group of fingers in as few strips as its nets allow."""
     widths = {}
     for kind in ("pfet", "nfet"):
         fingers = [device for device in devices if device.kind == kind]
         groups = {device.group for device in fingers}
+        count = sum(strips([device for device in fingers if device.group == group]) for group in groups)
         span = sum(device.length + 2 * CONTACT_TO_GATE for device in fingers)
-        widths[kind] = 2 * ROW_EDGE + span + ROW_BREAK * max(len(groups) - 1, 0)
+        widths[kind] = 2 * ROW_EDGE + span + ROW_BREAK * max(count - 1, 0)
     return widths
 
 
@@ -393,6 +411,12 @@ def threshold(m, i_pin):
     return m + (1 if i_pin == 0 else 0)
 
 
+def stuck_states():
+    """Every D high while CP is high, as a select line stuck high leaves it: W = 1 with the I pin low, where
+    pm_I meets one pull-down, and W = 0 with the I pin high, where nothing drives N. m = 8 selects no line."""
+    return [(Q + 1, 0, 1), (Q + 1, 1, 0)]
+
+
 def boundary_states():
     """The states beside each threshold, where its least margin lies."""
     states = []
@@ -438,7 +462,7 @@ def module_deck(corner, unit):
     lines = deck_header("threshold module sizing: every legal input", corner)
     lines += source_lines(vdd)
     lines += [device.line() for device in module_devices(unit)]
-    lines += control(state_loop(all_states(), vdd, ["v(N)", "v(R)", "v(Q)", "-i(vpwr)"],
+    lines += control(state_loop(all_states() + stuck_states(), vdd, ["v(N)", "v(R)", "v(Q)", "-i(vpwr)"],
                                 ["nlevel", "rlevel", "qlevel", "supply"]))
     return "\n".join(lines) + "\n"
 
@@ -478,7 +502,7 @@ def mismatch_deck(corner, unit, samples):
         lines += [device.line(str(sample), shared) for device in network_devices(unit)]
     measures = [f"v(N_{sample})" for sample in range(samples)] + [f"v(R_{sample})" for sample in range(samples)]
     names = [f"n{sample}" for sample in range(samples)] + [f"r{sample}" for sample in range(samples)]
-    lines += control(state_loop(boundary_states(), vdd, measures, names))
+    lines += control(state_loop(boundary_states() + stuck_states(), vdd, measures, names))
     return "\n".join(lines) + "\n"
 
 
@@ -580,7 +604,7 @@ def device_job(folder, corner):
 
 def module_job(folder, corner, unit):
     log = run_deck(module_deck(corner, unit), folder)
-    found = parse_states(log, all_states(), 4, folder / "run.log")
+    found = parse_states(log, all_states() + stuck_states(), 4, folder / "run.log")
     return {state: tuple(values) for state, values in found.items()}
 
 
@@ -602,7 +626,7 @@ def window_job(folder, corner, unit):
 
 def mismatch_job(folder, corner, unit, samples):
     log = run_deck(mismatch_deck(corner, unit, samples), folder)
-    found = parse_states(log, boundary_states(), 2 * samples, folder / "run.log")
+    found = parse_states(log, boundary_states() + stuck_states(), 2 * samples, folder / "run.log")
     return {state: (np.array(values[:samples]), np.array(values[samples:])) for state, values in found.items()}
 
 
@@ -862,14 +886,15 @@ def margins(results, screened):
     found = {}
     for corner in CORNERS:
         _, _, vdd = CORNERS[corner]
-        states = results[f"module {corner}"]
+        states = {state: values for state, values in results[f"module {corner}"].items() if state[0] <= Q}
+        stuck = {state: results[f"module {corner}"][state] for state in stuck_states()}
         table = squarelaw.threshold_margins({state: values[:2] for state, values in states.items()})
         wrong = [state for state, values in states.items()
                  if (values[2] > vdd / 2) != (state[2] >= threshold(*state[:2]))]
         supply_state = max(states, key=lambda state: states[state][3])
         found[corner] = {"table": table, "wrong": wrong, "supply": states[supply_state][3],
                          "supply_state": supply_state, "screened": screened["least"][corner],
-                         "replica": states[(0, 0, 0)][1]}
+                         "stuck": {state: (values[0] - values[1], values[2] > vdd / 2) for state, values in stuck.items()}}
     return found
 
 
@@ -883,7 +908,10 @@ def mismatch(results, margin_tables, corners=MISMATCH_CORNERS):
         offset_sigma = squarelaw.sample_sigma(offsets)
         states = {}
         wrong = 0
+        stuck = {state: float(np.mean(samples[state][0] - samples[state][1] < offsets)) for state in stuck_states()}
         for state, (n, r) in samples.items():
+            if state in stuck:
+                continue
             margin = margin_tables[corner]["table"]["states"][state]
             sigma = squarelaw.sample_sigma(n - r)
             states[state] = {"margin": margin, "sigma": sigma,
@@ -891,8 +919,8 @@ def mismatch(results, margin_tables, corners=MISMATCH_CORNERS):
             high = state[2] >= threshold(*state[:2])
             wrong += int(np.count_nonzero((n - r < offsets) != high))
         least = min(states, key=lambda state: states[state]["in_sigma"])
-        found[corner] = {"states": states, "least": least, "offset_mean": offset_mean,
-                         "offset_sigma": offset_sigma, "wrong": wrong, "decisions": offsets.size * len(samples)}
+        found[corner] = {"states": states, "least": least, "offset_mean": offset_mean, "offset_sigma": offset_sigma,
+                         "wrong": wrong, "decisions": offsets.size * len(states), "stuck": stuck}
     return found
 
 

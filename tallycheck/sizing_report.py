@@ -82,7 +82,7 @@ def render(study):
     lines += [f".. Written by {COMMAND} (tallycheck/sizing.py and tallycheck/sizing_report.py).",
               "   Run the study again rather than editing this page.", ""]
     for section in (summary, device_section, relation_section, bound_section, window_section, replica_section,
-                    margin_section, mismatch_section, current_section, paper_section, sizes_section):
+                    margin_section, mismatch_section, stuck_section, current_section, paper_section, sizes_section):
         lines += section(study)
     return "\n".join(lines).rstrip() + "\n"
 
@@ -127,8 +127,10 @@ def summary(study):
         ["largest static current", f"{supply * 1e6:.0f} uA, against the specification's stretch bound of "
                                    f"{study['current_bound'] * 1e6:.0f} uA "
                                    f"({met(supply, study['current_bound'], larger=False)})"],
-        ["slowest verdict", f"{delay * 1e9:.2f} ns from Dm falling to Q settled, at {corner_name(slowest)}"],
-        ["one pm_7 for both locked corners with the paper's inverter", "yes" if study["one_width"] else "no"],
+        ["slowest verdict", f"{delay * 1e9:.2f} ns from Dm passing 50% to the last pass of Q through 50%, at "
+                            f"{corner_name(slowest)}"],
+        [f"one pm_7 for both locked corners with the inverter of ratio {study['ratio']:g}",
+         "yes" if study["one_width"] else "no"],
     ]
     return lines + table("Result", ["Figure", "Value"], rows, sizing.CORNERS)
 
@@ -187,7 +189,9 @@ def relation_section(study):
     rows = []
     for corner in sizing.LOCKED:
         found = relations["corners"][corner]
-        rows.append([corner_name(corner), f"{found['c_high']:.3f}", f"{found['c_low']:.3f}", bound(found["k_bound"])])
+        note = " (past VDD - Vtn)" if found["v_ih"] > sizing.CORNERS[corner][2] - found["vt_n"] else ""
+        rows.append([corner_name(corner), f"{found['c_high']:.3f}", f"{found['c_low']:.3f}",
+                     bound(found["k_bound"]) + note])
     lines += table("C_H, C_L and the bound on k", ["Corner", "C_H", "C_L", "bound on k"], rows, sizing.LOCKED)
 
     header = ["Row"] + [f"ratio {corner}" for corner in sizing.LOCKED] \
@@ -388,6 +392,40 @@ def mismatch_section(study):
     return lines + paragraph(
         f"At the least state of each corner the comparator's offset takes {min(shares):.0%} to {max(shares):.0%} of",
         "the sum of the two sigmas.")
+
+
+def stuck_section(study):
+    margins, spread = study["margins"], study["mismatch"]
+    lines = heading("Select lines stuck high", "~")
+    outcomes = []
+    for state in sizing.stuck_states():
+        levels = {margins[corner]["stuck"][state][1] for corner in sizing.CORNERS}
+        shares = {spread[corner]["stuck"][state] for corner in sizing.MISMATCH_CORNERS}
+        decided = len(levels) == 1 and shares <= {0.0, 1.0} and shares == {1.0 if levels == {True} else 0.0}
+        text = f"I = {state[1]}, W = {state[2]}"
+        outcomes.append(f"{text} falls to Q {'high' if levels == {True} else 'low'} at every corner and in every sample"
+                        if decided else f"{text} is undecided")
+    lines += paragraph(
+        "A select line stuck high (Appendix A.1, item 2, of the checker paper) or a stuck-on pull-up of a line",
+        "leaves every D high while CP is high.",
+        "With the I pin low and W = 1, pm_I (one whole finger) meets one pull-down unit, which is R's own ratio, so",
+        "N sits on R but for leakage and the comparator's offset decides.",
+        "With the I pin high and W = 0 no device drives N, and the leakage of the off devices sets it at the",
+        "operating point, which a floating N reaches only over a time that this study does not run.",
+        "The table gives how each falls on the nominal module and over the mismatch samples, where Q high reads as",
+        "W at or above the threshold.",
+        f"With pm_I at one whole unit, {' and '.join(outcomes)}.",
+        "The release 2 fault campaign is to list the words that escape.")
+    rows = []
+    for state in sizing.stuck_states():
+        _, i_pin, w = state
+        for corner in sizing.CORNERS:
+            difference, high = margins[corner]["stuck"][state]
+            share = f"{spread[corner]['stuck'][state]:.0%}" if corner in spread else "not run"
+            rows.append([f"I = {i_pin}, W = {w}", corner_name(corner), f"{difference * 1e3:.2f}",
+                         "high" if high else "low", share])
+    return lines + table("Every D high", ["State", "Corner", "N - R mV", "Q", "samples with Q high"], rows,
+                         sizing.CORNERS)
 
 
 def current_section(study):

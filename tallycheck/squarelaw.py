@@ -235,14 +235,13 @@ def window(widths, high_levels, low_levels, v_il, v_ih):
     v_il = _number(v_il, "v_il")
     v_ih = _number(v_ih, "v_ih")
 
-    # find the lower edge, the sweep's start when N is already high there
+    # find the lower edge
     if high_levels[0] >= v_ih:
-        low = float(widths[0])
-    else:
-        low = _first_rise(widths, high_levels, high_levels < v_ih, v_ih)
-        if low is None:
-            raise FitError(f"N with k - 1 pull-downs on never reaches v_ih = {v_ih:.6g} V, "
-                           f"up to {widths[-1]:.6g}")
+        raise FitError(f"N with k - 1 pull-downs on is {high_levels[0]:.6g} V at the first width {widths[0]:.6g}, "
+                       f"at or above v_ih = {v_ih:.6g} V, so the lower edge is below the sweep")
+    low = _first_rise(widths, high_levels, high_levels < v_ih, v_ih)
+    if low is None:
+        raise FitError(f"N with k - 1 pull-downs on never reaches v_ih = {v_ih:.6g} V, up to {widths[-1]:.6g}")
 
     # find the upper edge
     if low_levels[0] > v_il:

@@ -68,6 +68,24 @@ def test_row_width_against_hand_value():
     assert sizing.module_sites(devices, 0.48) == 6
 
 
+def test_strips_against_hand_counts():
+    def finger(drain, source):
+        return sizing.Device("A", "pfet", drain, "G", source, "VPB", 1.0, 0.15, "one")
+
+    # a trail covers N-VPWR-N-VPWR; three drains on one source leave four odd nets; apart sets need their own
+    cases = [
+        ([finger("N", "VPWR")] * 4, 1),
+        ([finger("X", "VPWR"), finger("Y", "VPWR"), finger("Z", "VPWR")], 2),
+        ([finger("X", "VPWR"), finger("Y", "VGND")], 2),
+        ([finger("MIR", "TAIL")] * 3 + [finger("CMP", "TAIL")] * 3 + [finger("TAIL", "VPWR"), finger("BIAS", "VPWR")], 2),
+    ]
+    for fingers, count in cases:
+        assert sizing.strips(fingers) == count
+    wide = sizing.row_widths(cases[1][0])["pfet"]
+    print(f"three drains on one source take {wide:.2f} um against 0.56 + 3 * 0.43 + 0.56 = 2.41 um by hand")
+    assert wide == pytest.approx(2.41)
+
+
 def test_sites_just_past_the_limit():
     finger = sizing.Device("A", "pfet", "N", "G", "VPWR", "VPB", 1.0, 0.15, "one")
 
@@ -305,10 +323,13 @@ def test_mismatch_picks_the_least_in_either_order():
     # N - R spreads 4 mV in the first state and 10 mV in the second
     spread = {(6, 0, 7): np.array([-0.004, 0.004, 0.0, 0.0]) * math.sqrt(1.5),
               (7, 1, 7): np.array([-0.010, 0.010, 0.0, 0.0]) * math.sqrt(1.5)}
+
+    # with every D high, N - R of 1 mV in each sample lies below the offset in two samples of four
+    stuck = {state: (np.full(4, 0.501), np.full(4, 0.5)) for state in sizing.stuck_states()}
     for order in (states, states[::-1]):
         samples = {state: (0.5 + spread[state] - margin_table["tt"]["table"]["states"][state], np.full(4, 0.5))
                    for state in order}
-        results = {"mismatch tt": samples, "offset tt": offsets}
+        results = {"mismatch tt": {**samples, **stuck}, "offset tt": offsets}
         found = sizing.mismatch(results, margin_table, corners=("tt",))["tt"]
 
         # offset sigma 2.58 mV, mean 1 mV: (40 - 1) / (4 + 2.58) = 5.93 and (50 - 1) / (10 + 2.58) = 3.89
@@ -316,7 +337,8 @@ def test_mismatch_picks_the_least_in_either_order():
         assert found["least"] == (7, 1, 7)
         assert found["states"][(7, 1, 7)]["in_sigma"] == pytest.approx((0.050 - 0.001) / (0.010 + sigma))
         assert found["states"][(6, 0, 7)]["in_sigma"] == pytest.approx((0.040 - 0.001) / (0.004 + sigma))
-        assert found["wrong"] == 0
+        assert (found["wrong"], found["decisions"]) == (0, 8)
+        assert all(found["stuck"][state] == pytest.approx(0.5) for state in sizing.stuck_states())
     print(f"least in sigma {found['states'][(7, 1, 7)]['in_sigma']:.3f} at (7, 1, 7) in both orders")
 
 
@@ -351,6 +373,7 @@ def test_committed_sizes_are_the_writers():
                        unit_table["nfet_length"])
     assert unit_table["replica_units"] == sizing.REPLICA_UNITS
     assert text == sizing.sizes_text(unit, sizing.module_devices(unit))
+    assert f"chosen unit\n     - {unit.text()}\n" in (ROOT / "doc" / "sizing.rst").read_text()
     print(f"{path.name} holds {len(sizing.module_devices(unit))} devices of {unit.text()}")
 
 
@@ -402,7 +425,7 @@ def test_delay_job_without_bias_line_fails(fake_runs):
 
 def test_module_job_with_a_state_missing_fails(fake_runs):
     folder, written = fake_runs
-    written["log"] = state_lines(sizing.all_states(), 4, skip=(0, 0, 0))
+    written["log"] = state_lines(sizing.all_states() + sizing.stuck_states(), 4, skip=(0, 0, 0))
     with pytest.raises(sizing.SizingError, match="1 states missing"):
         sizing.module_job(folder / "module", "tt", UNIT)
 
@@ -541,7 +564,7 @@ def test_standin_margins_agree_with_the_screen(standin_study):
 def module_levels(folder, corner, state):
     """N and R that the module run echoed for a state."""
     log = (folder / "build" / "sizing" / f"module_{corner}" / "run.log").read_text()
-    found = sizing.parse_states(log, sizing.all_states(), 4, "run.log")[state]
+    found = sizing.parse_states(log, sizing.all_states() + sizing.stuck_states(), 4, "run.log")[state]
     return found[0], found[1]
 
 

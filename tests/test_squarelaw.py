@@ -378,13 +378,17 @@ def test_window_empty_is_returned():
     assert (low, high) == pytest.approx((4.75, 3.25), rel=1e-9)
 
 
-def test_window_edges_at_the_sweep_ends():
-    # start N at v_ih or above with k - 1 on and at v_il exactly with k on
-    high_levels = 0.1 * WIDTHS + 0.9
+def test_window_lower_edge_inside_the_sweep():
     low_levels = 0.1 * WIDTHS + V_IL - 0.1
-    low, high = window(WIDTHS, high_levels, low_levels, V_IL, V_IH)
+
+    # N at v_ih already at the first width leaves the lower edge below the sweep
+    with pytest.raises(FitError, match="below the sweep"):
+        window(WIDTHS, 0.1 * WIDTHS + V_IH - 0.1, low_levels, V_IL, V_IH)
+
+    # a hair below it, the edge is a hair past the first width, and the upper edge sits on the first width
+    low, high = window(WIDTHS, 0.1 * WIDTHS + V_IH - 0.1 - 1e-6, low_levels, V_IL, V_IH)
     print(f"window {low:.6f} to {high:.6f}")
-    assert (low, high) == pytest.approx((1.0, 1.0), rel=1e-9)
+    assert (low, high) == pytest.approx((1.00001, 1.0), rel=1e-9)
 
 
 @pytest.mark.parametrize("high_levels, low_levels, message", [
