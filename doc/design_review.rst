@@ -43,12 +43,12 @@ The failing cases and fixes in this table give the review's own figures, from "D
      - Relation (4) taken over i = 0 to 7 has an empty interval at i = 0 and asks for k = 8 at i = 7.
      - medium
      - nm_0 is counted in the D0 row, relation (3) is printed for i = 1 to 7, and i = 7 has no upper bound.
-     - relation3 and relation4 in tallycheck/squarelaw.py, with tests/test_squarelaw.py against a hand calculation; doc/sizing.rst prints both relations at tt and ss
+     - relation3 and relation4 in tallycheck/squarelaw.py, with tests/test_squarelaw.py against a hand calculation; doc/sizing.rst (python3 -m tallycheck sizing) prints both relations at tt and ss
    * - 6
      - A larger inverter ratio passes the square-law bound on k while the simulated bound falls (7.99 to 5.50 at a ratio of 16).
      - medium
      - The study prints the simulated windows beside the bound, and only simulated margins count.
-     - doc/sizing.rst, bound on k against the inverter ratio: at tt the square-law bound rises from 5.75 to 9.94 over ratios 0.125 to 32, while the simulated bound peaks at 7.04 at a ratio of 2 and falls to 5.12
+     - doc/sizing.rst (python3 -m tallycheck sizing), bound on k against the inverter ratio: at tt the square-law bound rises from 5.75 to 9.94 over ratios 0.125 to 32, while the simulated bound peaks at 7.04 at a ratio of 2 and falls to 5.12
    * - 7
      - With CP high a change of C discharges a second D line, which cannot recover, so a combinational view of the decoder is false.
      - medium
@@ -93,12 +93,12 @@ The failing cases and fixes in this table give the review's own figures, from "D
      - 54 half-unit pmos fingers take 30 to 42 um, more than the 26.88 um limit.
      - high
      - pm_i is drawn as i - 1 whole fingers and one half finger (30 pull-up fingers with pm_I), and the margins are measured again at that unit.
-     - doc/sizing.rst: the 44 pfet fingers of the module at the chosen unit take 23.78 um (50 sites) by the row's pitches, and the margins are those of that drawable unit. Sign-off drc and routed come with tc_bthr7_1
+     - doc/sizing.rst (python3 -m tallycheck sizing): the 44 pfet fingers of the module at the chosen unit take 23.78 um (50 sites) by the row's pitches, and the margins are those of that drawable unit. Sign-off drc and routed come with tc_bthr7_1
    * - 16
      - A replica of one unit gives N - R a sigma of 11.5 mV at tt and 30 mV at ss, so the least margin is only 3.1 to 4.4 sigma.
      - medium
      - R is several whole units placed among the devices of N, and the least margin must be at least 4.5 sigma of N - R plus the comparator offset.
-     - doc/sizing.rst, 40 mismatch samples at tt, ss, sf and fs with 4 replica units: the least margin is 1.44 sigma at sf, against 4.5, so the case stays open (pending row study:sizing:margin_sigma). A mismatch run of the checker bench comes with tc_bthr7_1
+     - doc/sizing.rst (python3 -m tallycheck sizing), 40 mismatch samples at tt, ss, sf and fs with 4 replica units: the least margin is 1.44 sigma at sf, against 4.5, so the case stays open (pending row study:sizing:margin_sigma). A mismatch run of the checker bench comes with tc_bthr7_1
    * - 17
      - A routed block holding sky130_fd_sc_hs__buf_1 fails at once, because that cell has no netlist on this machine.
      - high

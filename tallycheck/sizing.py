@@ -675,9 +675,10 @@ def verdict_delays(time, output, schedule, vdd, name):
             raise SizingError(f"{name}: Q is at {level:.3f} V at the end of the evaluation of m = {m}, I = {i_pin}, "
                               f"w = {w}, where it should be {'high' if high else 'low'}")
         inside = (time >= fall) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise SizingError(f"{name}: fewer than two time points in the evaluation of m = {m}, I = {i_pin}, w = {w}")
         passes = [moment for direction in measure.DIRECTIONS
-                  for moment in measure.crossings(time[inside], output[inside], vdd / 2, direction, name)] \
-            if np.count_nonzero(inside) >= 2 else []
+                  for moment in measure.crossings(time[inside], output[inside], vdd / 2, direction, name)]
         delays.append(max(passes) - fall if passes else 0.0)
     return delays
 

@@ -311,6 +311,8 @@ def test_verdict_that_never_settles_fails():
     time = np.linspace(0, 24e-9, 2401)
     with pytest.raises(sizing.SizingError, match="should be low"):
         sizing.verdict_delays(time, np.full(2401, VDD / 2), schedule, VDD, "Q")
+    with pytest.raises(sizing.SizingError, match="fewer than two time points"):
+        sizing.verdict_delays(np.array([0, 2e-9, 30e-9]), np.zeros(3), schedule, VDD, "Q")
 
 
 # analysis

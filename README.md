@@ -45,7 +45,7 @@ Run the decoder's studies on its extracted netlist: the comparison with the kit'
 
     make studies
 
-Size the threshold module of the checker: relation (3) of the checker paper recomputed for SKY130, the window of pm_7 with the paper's inverter at five corners, and the replica design with its margins, mismatch, static current and verdict delay. The study writes doc/sizing.rst and the sizes file xschem/tc_bthr7_1_sizes.toml, both committed. It took 128 to 177 s on 8 cores and 336 s pinned to 2 cores, more than the share of the studies in the CI budget, so `make test` runs its unit tests (on level 1 stand-in devices) but not the study itself:
+Size the threshold module of the checker: relation (3) of the checker paper recomputed for SKY130, the window of pm_7 with the paper's inverter at five corners, and the replica design with its margins, mismatch, static current and verdict delay. The study writes doc/sizing.rst and the sizes file xschem/tc_bthr7_1_sizes.toml, both committed. Runs of `python3 -m tallycheck sizing` on this machine took 128 to 177 s on 8 cores and 383 s pinned to 2 cores (taskset), with the same tables, which is more than the share of the studies in the CI budget, so `make test` runs its unit tests (on level 1 stand-in devices) but not the study itself:
 
     make sizing
 
