@@ -4,7 +4,7 @@ TALLYCHECK = $(PYTHON) -m tallycheck
 SIGNOFF_CONFIG = signoff/tallycheck.toml
 NETLIST ?= build/extracted/tc_bdec3_1.spice
 
-.PHONY: all template netlist layout abstract extract views characterise models block kit-reference kit-compare hold-sweep stuck-on studies sizing test unit signoff clean
+.PHONY: all template netlist layout abstract extract views characterise models block kit-reference benchmark kit-compare hold-sweep stuck-on studies sizing test unit signoff clean
 
 all: views
 
@@ -41,6 +41,11 @@ block:
 kit-reference:
 	$(TALLYCHECK) kit-reference
 	signoff run signoff/kit_reference.toml
+
+# the characteriser's CPU-seconds a transient on tc_bdec3_1's C and RC netlists, not a test
+benchmark:
+	$(TALLYCHECK) extract --parasitics rc
+	$(TALLYCHECK) benchmark
 
 # decoder studies on $(NETLIST)
 kit-compare:

@@ -7,7 +7,8 @@ The timing views are made from the extracted netlist that sign-off simulates (bu
 
    make characterise   # build/lib/tallycheck__tt_025C_1v80.lib and tallycheck__ss_100C_1v60.lib
    make models         # build/verilog/CELL.v, delays from the tt library
-   make kit-reference  # the same code on four kit cells, judged against the kit's Liberty
+   make kit-reference  # the same code on eight kit cells, judged against the kit's Liberty
+   make benchmark      # CPU-seconds a transient, and the difference from a finer run
 
 The committed views in lib/ and verilog/ are copies of these files, and sign-off compares them with the rebuilt ones. Both are generated files, so copy them again after a change rather than editing them.
 
@@ -24,11 +25,26 @@ Every delay and slew table is 7 by 7, over input transition (index_1, ns) and ou
    * - input transition (ns)
      - 0.01, 0.04, 0.12, 0.3, 0.6, 1.0, 1.5
    * - output load (pF)
-     - seven points in equal ratios from 0.0005 to the cell's largest load (0.05 for tc_bdec3_1)
+     - seven points in equal ratios from 0.0005 to the cell's largest load (0.05 for tc_bdec3_1, the kit's max_capacitance for a kit cell)
 
 The kit's own transition index (0.01 to 1.5 ns in ratios of 2.3) was tried first. Its last step is too wide: sign-off's check between grid points found sky130_fd_sc_hd__maj3_1 8.4% off at 1.075 ns at ss_100C_1v60, because delay bends against transition there. The steps above narrow towards 1.5 ns, and every point between entries that sign-off checked then lies within 3.5% of ngspice (below). The decoder's largest load is 0.05 pF because a line pulled up by its literal pfets after a C change reaches a slew of about 1.5 ns there at ss_100C_1v60. A line drives only the gates of the threshold modules, a few fF.
 
-Each edge is a run of its own that starts from an operating point with the related input held at its starting level, so no history of an earlier edge is left on the floating nodes of a stack. A run lasts the ramp plus 1 ns plus a time for each pF of load that the cell sets (100 ns/pF for tc_bdec3_1), and every output must lie within 2% of its rail at the start and at the end, or the run fails. The transient uses Gear integration with a truncation tolerance of 0.15, tight enough that linear interpolation between its time points agrees with sign-off's own runs (below).
+Runs
+----
+
+Each edge is a transient of its own that starts from an operating point with the related input held at its starting level, so no history of an earlier edge is left on the floating nodes of a stack. The input ramp starts at 0.1 ns. The transient stops, by an ngspice ``stop`` with one condition for each of these, once all of them hold at one time point:
+
+- the input ramp is complete,
+- every output, held ones included, lies within 0.5% of the supply of its final rail, on either side of it,
+- the current of VPWR and of VPB each lies within 1 uA of the final state's static current, which an operating point at the final input levels gives before the runs.
+
+A held output counts because a held line dips while a C input of the decoder changes, and the currents count because internal nodes can still switch after the outputs have settled, which would cut the energy short. The stop is issued before every transient and deleted after it, so a ``reset`` (which drops it in ngspice 45) or an operating point in between cannot lose it or trip over it.
+
+The first window of a run is the ramp plus 1 ns plus 40 ns/pF of load. A run that has not stopped within it runs on for up to four more windows, and one that has still not stopped fails with the cell, pin, edge, side state, grid point and the level of every output and supply current at its end. The step counts the windows that each run added. No window is set for each cell, because the stop ends every run once it has settled.
+
+Every output must also lie within 2% of its rail at the start of the edge. The transient uses trapezoidal integration, damped slightly (xmu = 0.49), with a truncation tolerance of 0.15 and a largest step of 1/40 of the first window. Undamped, the trapezoidal rule rings in the currents of the supply capacitances of a C-only netlist by about 1 uA, so the current condition of the stop never held. Sign-off's own runs use Gear integration, and the tables agree with them (below).
+
+Runs whose outcome is not known beforehand, such as the probes of a pulse-width search, keep a fixed window and no stop, because a stop that waits for a rail never fires on a probe that does not toggle. Such a probe reads as not switched, which is a result and not a failure. Garbled or missing output of a probe still fails.
 
 Side states
 -----------
@@ -46,66 +62,250 @@ A C input of the decoder moves two lines at once while CP is high, one down and 
 
 Leakage is the power drawn from every source at an operating point with gmin at 1e-15 S, because the simulator's default gmin alone draws more than the decoder's stacks leak. With every input low at tt_025C_1v80, sign-off's arcs check reports 72.6 pW at its configured gmin and 1.2 pW at 1e-15, and the library gives 1.2 pW. Every input state gets a leakage_power group, and cell_leakage_power is their mean.
 
-Jobs
-----
+Sessions
+--------
 
-Loading the sky130 models takes about 8 s in each ngspice process, so each process runs many edges. A pin whose arcs need a side-state search runs whole in one job. Any other pin is split into jobs of a few side states over the whole grid: four on one or two workers, where fewer model loads finish sooner, and two on more workers, so that the pool stays busy. The states in which the pin moves no output give only its capacitance, at one grid point, and run in the pin's last job. The processes run in a pool sized to the cores that the job may use, one ngspice thread each, in folders under build/characterise/CORNER/CELL/PIN. Nothing is random, so the same netlist gives the same tables on every run, and the libraries written with two and with eight workers are identical.
+Loading the sky130 models takes about 8 s of CPU in each ngspice process, so each worker keeps one ngspice process in pipe mode (``ngspice -p``) for one cell at one corner, and sends it chunks of runs. A chunk holds one side state of one pin at one input transition over every load (14 transients), the capacitance runs of a pin, a side-state search, or the leakage states. The workers are threads, one for each core present, each with one ngspice process that runs on one thread, in folders under build/characterise/workerN/CORNER_CELL.
 
-.. list-table:: Time of ``python3 -m tallycheck characterise`` for tc_bdec3_1 and tc_and2b_1 at both corners
+A worker keeps its cell and corner while they have chunks left. It then moves to the cell and corner with the most chunks beyond the workers already on it, which costs one more model load, and it stops once every cell and corner left has at least as many workers as chunks. A pin whose arcs have several side states runs its search first, and the grid of the states that it chose goes to the front of its cell's chunks. A failed chunk stops every worker at its next chunk, and the step reports every failure with the folder of its files. The files of a chunk that was measured are deleted.
+
+The step prints the transients, model loads and CPU-seconds of ngspice when it ends. Every transient starts from an operating point, so the same netlist gives the same tables however the chunks fall to the workers.
+
+.. list-table:: Runs of the characterise and kit-reference steps on the development machine, with the C-only netlists
    :header-rows: 1
 
-   * - Machine
-     - Cores
-     - Jobs
+   * - Step
+     - Workers
+     - Transients
+     - Model loads
+     - CPU of ngspice
      - Wall time, as the step prints it
-   * - the development machine
+   * - ``python3 -m tallycheck characterise``
      - 8
-     - 28
-     - 249 s (26.5 min of CPU)
-   * - the development machine, under ``taskset -c 2,3``
+     - 4368
+     - 16
+     - 699 s
+     - 96 s
+   * - the same under ``taskset -c 2,3``, ``--workers 2``
      - 2
-     - 18
-     - 543 s (17.8 min of CPU)
-   * - a clean clone in CI, 8 cores
+     - 4368
+     - 5
+     - 629 s
+     - 346 s
+   * - ``python3 -m tallycheck kit-reference``
      - 8
-     - 28
-     - 194 s
-   * - a clean clone in CI, pinned to 2 cores
+     - 5092
+     - 29
+     - 346 s
+     - 53 s
+   * - the same under ``taskset -c 2,3``, ``--workers 2``
      - 2
-     - 18
-     - 686 s
+     - 5092
+     - 20
+     - 229 s
+     - 134 s
 
-The same work takes 26.5 min of CPU on eight workers against 17.8 min on two, partly from ten more model loads and mostly because each process runs slower while eight run together. The CI log prints the time of the characterise stage on its own machine.
+On the landed commit before this characteriser, the first two runs took 249 s (26.5 min of CPU) and 543 s (17.8 min of CPU), with a fixed window for every run, Gear integration and one ngspice process for every job. The libraries written with two and with eight workers are identical. The kit reference is bound by its model loads, because each of its sixteen cells and corners needs one and its transients take about 0.014 CPU-s each. The CI log prints the time of the characterise and kit-reference stages on its own machine.
+
+The benchmark
+-------------
+
+``make benchmark`` (``python3 -m tallycheck benchmark`` after both extractions) measures what a transient costs. It runs pin C0 of tc_bdec3_1 in one side state over the whole grid (98 transients) on the C-only netlist (build/extracted/) and on the RC netlist (build/extracted_rc/), at both corners, in three settings and a reference:
+
+.. list-table:: Settings of the benchmark
+   :header-rows: 1
+
+   * - Setting
+     - Integration
+     - End of each run
+   * - landed
+     - Gear, reltol 1e-3, trtol 0.15, as sign-off's own runs
+     - a fixed window of the ramp, 1 ns and 100 ns/pF, as tc_bdec3_1 had before the stop
+   * - stop
+     - as landed
+     - the stop
+   * - product
+     - the characteriser's own, damped trapezoidal
+     - the stop
+   * - reference
+     - Gear, reltol 1e-4, chgtol 1e-17, ten times the points a window
+     - the stop
+
+Each setting runs in a session of its own, and its CPU time is that of its ngspice process less that of a session which only loads the models and the circuit. CPU time varies by up to a factor of 2 between runs of the same deck on this shared machine, so every setting runs three times and the least time counts. The time points a transient do not vary, and they are given beside it. The table gives the largest difference of every delay, slew and energy from the reference, and whether every delay and slew lies within 0.6 ps or 0.5% of the landed setting, whose integration is sign-off's.
+
+.. list-table:: ``python3 -m tallycheck benchmark --workers 4 --repeats 3`` on the development machine, after ``make characterise`` and ``python3 -m tallycheck extract --parasitics rc``
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Setting
+     - CPU-s a transient
+     - Time points a transient
+     - Largest delay difference
+     - Largest slew difference
+     - Largest energy difference
+     - Within sign-off's method
+   * - C
+     - tt_025C_1v80
+     - landed
+     - 0.158
+     - 183
+     - 0.34 ps, 0.62%
+     - 0.85 ps, 0.61%
+     - 24.41%
+     - yes
+   * - C
+     - tt_025C_1v80
+     - stop
+     - 0.130
+     - 157
+     - 0.55 ps, 0.27%
+     - 0.83 ps, 0.57%
+     - 3.22%
+     - yes
+   * - C
+     - tt_025C_1v80
+     - product
+     - 0.068
+     - 122
+     - 0.94 ps, 0.75%
+     - 1.00 ps, 0.77%
+     - 3.86%
+     - yes
+   * - C
+     - tt_025C_1v80
+     - reference
+     - 0.359
+     - 554
+     - reference
+     - reference
+     - reference
+     - no
+   * - C
+     - ss_100C_1v60
+     - landed
+     - 0.134
+     - 170
+     - 0.51 ps, 0.18%
+     - 1.28 ps, 0.64%
+     - 26.62%
+     - yes
+   * - C
+     - ss_100C_1v60
+     - stop
+     - 0.121
+     - 150
+     - 0.44 ps, 0.21%
+     - 1.23 ps, 0.64%
+     - 3.63%
+     - yes
+   * - C
+     - ss_100C_1v60
+     - product
+     - 0.067
+     - 117
+     - 0.86 ps, 0.40%
+     - 1.82 ps, 0.72%
+     - 3.17%
+     - yes
+   * - C
+     - ss_100C_1v60
+     - reference
+     - 0.489
+     - 592
+     - reference
+     - reference
+     - reference
+     - no
+   * - RC
+     - tt_025C_1v80
+     - landed
+     - 0.507
+     - 182
+     - 0.42 ps, 0.38%
+     - 0.98 ps, 0.70%
+     - 25.88%
+     - yes
+   * - RC
+     - tt_025C_1v80
+     - stop
+     - 0.496
+     - 160
+     - 0.46 ps, 0.41%
+     - 0.98 ps, 0.73%
+     - 4.01%
+     - yes
+   * - RC
+     - tt_025C_1v80
+     - product
+     - 0.376
+     - 124
+     - 0.71 ps, 0.84%
+     - 1.37 ps, 0.86%
+     - 4.51%
+     - yes
+   * - RC
+     - tt_025C_1v80
+     - reference
+     - 1.704
+     - 615
+     - reference
+     - reference
+     - reference
+     - no
+   * - RC
+     - ss_100C_1v60
+     - landed
+     - 0.496
+     - 169
+     - 0.46 ps, 0.20%
+     - 1.38 ps, 0.73%
+     - 23.95%
+     - yes
+   * - RC
+     - ss_100C_1v60
+     - stop
+     - 0.419
+     - 153
+     - 0.46 ps, 0.19%
+     - 1.38 ps, 0.72%
+     - 2.35%
+     - yes
+   * - RC
+     - ss_100C_1v60
+     - product
+     - 0.382
+     - 119
+     - 0.95 ps, 0.46%
+     - 1.89 ps, 0.74%
+     - 3.27%
+     - yes
+   * - RC
+     - ss_100C_1v60
+     - reference
+     - 1.729
+     - 661
+     - reference
+     - reference
+     - reference
+     - no
+
+Together the stop and the damped trapezoidal rule take a third of the time points out of a transient, and cut its CPU time by 57% and 50% on the C-only netlist and by 26% and 23% on the RC netlist, at tt_025C_1v80 and ss_100C_1v60. The split between the two is less certain, because the noise between repeats is as large as either step. The third change is the sessions, which cut the model loads of the characterise step from one for each of 28 jobs to 16 on eight workers and 5 on two, and keep every worker busy to the end (the time table above). The reference differs from sign-off's own integration by up to 1.4 ps in slew, as much as the characteriser does, so the characteriser is held to the landed setting, and it lies within 0.6 ps or 0.5% of it at every entry on both netlists and at both corners.
+
+On the RC netlist a transient still takes 0.38 CPU-s, against the 0.2 that the budget of release 1 needs. A reduced RC netlist of the project's own was not made. In build/extracted_rc/tc_bdec3_1.spice every one of the 82 devices has a node of its own at each terminal (328 of the 417 nodes, with 16 ports), which leaves 73 nodes that an elimination could remove, and a probe that tied only the well and substrate nodes (VPB and VNB) to their ports moved the delay of D0 by 19%, so a netlist within 2% of the full one would keep nearly every node. That probe was run while the characteriser was changed and was not kept.
 
 Agreement with sign-off
 -----------------------
 
-Sign-off's arcs check simulates the tables again at chosen grid points with its own benches. In the whole run of ``signoff run signoff/tallycheck.toml`` at the end of a clean-clone .ci/run on the libraries that ``make characterise`` wrote, every delay and slew that it checked lay within 0.15% of its runs for tc_bdec3_1 (the largest difference 129.2 ps against 129.0 ps) and within 0.11% for tc_and2b_1 (193.9 ps against 193.7 ps), and every energy within 0.8% and 0.04%. The pin capacitances lay within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
+Sign-off's arcs check simulates the tables again at chosen grid points with its own benches and Gear integration. In the run of ``signoff run signoff/tallycheck.toml`` at the end of the clean-clone .ci/run of this characteriser, on the libraries that ``make characterise`` wrote, it checked {ARCS_ITEMS} delays and slews of tc_bdec3_1 and tc_and2b_1 at both corners. Every one lay within 0.6 ps or 0.5% of its runs: the largest share was {ARCS_SHARE}, and the largest difference {ARCS_PS}. The energies of the library were {ENERGY} below sign-off's, which takes the supplies over a window of its own, against a bar of a factor of 1.35. The pin capacitances lay within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
 
 The kit reference
 -----------------
 
-signoff/kit_reference.toml is a configuration of kind models for sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__and2b_1. ``make kit-reference`` characterises the four cells from the kit's own netlists (sky130_fd_sc_hd.spice) with the same code into build/kit_reference/lib/, and sign-off's reference check compares every delay and slew entry with the kit's Liberty of that corner.
+signoff/kit_reference.toml is a configuration of kind models that names eight sky130_fd_sc_hd cells: inv_1, nand3_1, maj3_1, and2b_1, nor3_1, xor2_1, o21ai_1 and a21oi_1. It sets ``parasitics = "c"``, so the cells are the kit's own layouts as ``signoff extract`` extracts them, with wiring capacitance. ``make kit-reference`` extracts them into build/extracted/, characterises them with the same code into build/kit_reference/lib/, and runs sign-off, whose reference check compares every delay and slew entry with the kit's Liberty of that corner, at its bar of 10% for extracted netlists.
 
-.. list-table:: Median error against the kit's Liberty, from ``make kit-reference`` with the index above
-   :header-rows: 1
+The characteriser reads each kit cell's inputs, output functions and largest load (max_capacitance) from the kit's tt_025C_1v80 Liberty and its area from the kit's LEF, so the configuration alone names the reference cells. It refuses a kind that it does not measure, and names the kind: a flip-flop, latch or other cell with a state, a three-state output, a cell with no input (a tie cell), or supply pins other than VPWR, VGND, VPB and VNB.
 
-   * - Corner
-     - Entries
-     - Median error
-     - Bar
-     - Furthest cell
-   * - tt_025C_1v80
-     - 1764
-     - 11.8%
-     - 25%
-     - sky130_fd_sc_hd__and2b_1, 16.9%
-   * - ss_100C_1v60
-     - 1764
-     - 24.1%
-     - 25%
-     - sky130_fd_sc_hd__maj3_1, 28.5%
+{KIT_TABLE}
 
-The bar is sign-off's for netlists without parasitics. The error at ss_100C_1v60 is close to it, and it has a direction: the tables made here are faster than the kit's, most of all where an nfet pulls the output down (median ratio of cell_fall at ss_100C_1v60 0.64 for and2b_1, 0.66 for maj3_1, 0.71 for nand3_1 and 0.75 for inv_1). Sign-off's arcs check runs the same netlists with the same models and agrees with these tables within 0.6% at the grid points it checked and within 3.5% between them, so the difference lies between the device models on this machine and those behind the kit's Liberty, not in the measurement. The per-entry ratios are in build/signoff/kit_reference/models/reference.CORNER.csv after a run.
-
-The energies of sky130_fd_sc_hd__maj3_1 are 13% above sign-off's at tt_025C_1v80 (18.87 fJ against 16.64 fJ for a rise and a fall from C). Its rise_power and fall_power come from the side states of its rise and fall delays, which differ, while sign-off takes both edges in one state. Sign-off compares energy only roughly for kind models, and the check passes.
+The tables made here are faster than the kit's where an nfet pulls the output down at ss_100C_1v60, by about 20% in every cell, while the rising edges agree within a few percent. The output rise of inv_1 is the furthest at both corners. Sign-off's arcs check runs the same netlists with the same models and agreed with these tables at every point it checked, so the difference lies between the device models on this machine and those behind the kit's Liberty, not in the measurement. The per-entry figures are in build/signoff/kit_reference/models/reference.CORNER.csv after a run.

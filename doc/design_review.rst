@@ -217,6 +217,36 @@ The first decoder, the precharged design of the checker paper, was measured with
      - decoder_hold starts from precharge, and the project's sweep covers tt, ss, ff, sf and fs at -40, 25 and 100 C. The wrapper's stalled words also run at sf and 25 C.
      - the hold sweep (Cells); the wrapper at sf is planned (planned:case:wrapper_corner_sweep)
 
+The characteriser before RC sign-off
+------------------------------------
+
+Before every cell is signed off on its RC netlist, the review measured the characteriser on the decoder's RC netlist and looked at the early stop that was to make it fit the budget. The failing cases and figures in this table are those of "Design review of the tallycheck plan", rows 32, 33 and 35, and were not run again here unless the last column gives a run. Rows 31 and 34 come with the RC sign-off of every cell and with tc_bthr7_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - RC characterisation does not fit the budget. The decoder alone takes 1984 transients a corner at 0.81 CPU-s each, 26.8 min on 2 cores for both corners, and 17 min with trapezoidal integration and the early stop, against 20 min for the whole library.
+     - high
+     - The 2-core figures bind, and a stage bound by CPU gets four times its 8-core share. The target is 0.2 CPU-s a transient on RC netlists, through fewer model loads, full rounds of work and, where needed, a reduced RC netlist of the project's own held within 2% of the full one. A share that is missed stays a budget row.
+     - ``make benchmark`` (CPU-s a transient on the C and RC netlists, in Characterisation); the stage times in the CI log; the budget row of the pending list holds what is still missed
+   * - 33
+     - A stop that waits for the expected rail never fires on a pulse-width probe that does not toggle, and one that takes either rail fires at once, so a bisection returns its upper bound. ngspice 45 also drops a ``stop when`` silently on ``reset``.
+     - medium
+     - The stop only on runs whose final value is known. Probes keep a fixed window and read "not switched" as a result. The stop is issued before every run.
+     - tests/test_stop.py: a held output that dips during the edge and recovers after the other output has settled (the run stops after it), a probe that does not toggle (not switched, in its fixed window) and one that does; tests/test_characterise.py: the stop lines of every run
+   * - 35
+     - An early stop on the outputs cuts off supply charge that still flows. The module's static current changes with its state, and tc_tff_1's master nodes switch after Q has settled, so the energy can fall outside sign-off's factor of 1.35.
+     - medium
+     - The stop also waits for the supply currents to settle to the final state's static current, and the energy is compared once with sign-off's figure.
+     - tests/test_stop.py: a supply current of 100 uA that flows for 1.85 ns after the output has settled (333 fJ by hand); sign-off's energy comparison in the arcs check (Characterisation)
+
 Runs on the static decoder
 --------------------------
 

@@ -61,7 +61,6 @@ class Cell:
     inputs: tuple
     functions: dict
     max_load: float
-    settle_ns_per_pf: float
     transitions: tuple = TRANSITIONS
     leakage_states: tuple = ()
     trees: dict = field(init=False, repr=False)
@@ -115,26 +114,13 @@ def decoder_functions():
     return functions
 
 
-# The literal pfets pull a line up slowly after a C change, so the decoder's
-# largest load keeps that edge's slew near 1.5 ns at ss.
 LIBRARY_CELLS = {
-    "tc_bdec3_1": Cell("tc_bdec3_1", ("C0", "C1", "C2", "CP"), decoder_functions(), 0.05, 100),
-    "tc_and2b_1": Cell("tc_and2b_1", ("A_N", "B"), {"X": "!A_N&B"}, 0.15, 40),
-}
-
-# kit cells characterised from the kit's own netlists
-KIT_CELLS = {
-    "sky130_fd_sc_hd__inv_1": Cell("sky130_fd_sc_hd__inv_1", ("A",), {"Y": "!A"}, 0.181284, 40),
-    "sky130_fd_sc_hd__nand3_1": Cell("sky130_fd_sc_hd__nand3_1", ("A", "B", "C"), {"Y": "!(A&B&C)"},
-                                     0.146494, 40),
-    "sky130_fd_sc_hd__maj3_1": Cell("sky130_fd_sc_hd__maj3_1", ("A", "B", "C"),
-                                    {"X": "(A&B)|(A&C)|(B&C)"}, 0.15565, 40),
-    "sky130_fd_sc_hd__and2b_1": Cell("sky130_fd_sc_hd__and2b_1", ("A_N", "B"), {"X": "!A_N&B"}, 0.169383, 40),
+    "tc_bdec3_1": Cell("tc_bdec3_1", ("C0", "C1", "C2", "CP"), decoder_functions(), 0.05),
+    "tc_and2b_1": Cell("tc_and2b_1", ("A_N", "B"), {"X": "!A_N&B"}, 0.15),
 }
 
 
 def find(name):
-    for table in (LIBRARY_CELLS, KIT_CELLS):
-        if name in table:
-            return table[name]
+    if name in LIBRARY_CELLS:
+        return LIBRARY_CELLS[name]
     raise FunctionError(f"{name}: no function is described for this cell")

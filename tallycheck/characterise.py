@@ -1,15 +1,19 @@
 """Cell characterisation with ngspice."""
 
+import math
 import re
+import resource
+import shutil
+import threading
 import time as clock
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tallycheck import cells, config, liberty, measure, studies
+from tallycheck import cells, config, kitcells, layout, liberty, measure, studies
+from tallycheck.session import Session, SessionError
 
 MODELS = studies.MODELS
 KIT_INIT = studies.KIT_INIT
@@ -18,9 +22,12 @@ KIT_REFERENCE = Path("signoff/kit_reference.toml")
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 POWERED = ("VPWR", "VPB")
 
-# Gear integration with a tight truncation tolerance, so that linear
-# interpolation between time points is accurate to well under a picosecond.
-OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# Trapezoidal integration, slightly damped so that capacitor currents do not
+# ring and the supply currents can settle for the stop, with a tight truncation
+# tolerance, so that linear interpolation between time points is accurate to
+# well under a picosecond.
+OPTIONS = ".option klu method=trap xmu=0.49 reltol=1e-3 chgtol=1e-16 trtol=0.15 gmin=1e-12"
+TRANSIENT_GMIN = 1e-12
 
 # Leakage is taken with gmin far below it, because the default gmin alone
 # draws more than the decoder's stacks leak.
@@ -32,11 +39,20 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 EDGES = ("rise", "fall")
 SETTLED = 0.02
 
-# run timing in s
+# A transient stops once the input edge is complete, every output lies within
+# STOP_LEVEL of the supply of its final rail and each powered supply's current
+# lies within STOP_CURRENT of the final state's static current.
+STOP_LEVEL = 0.005
+STOP_CURRENT = 1e-6
+
+# run timing in s: a run that has not stopped by the end of its first window
+# (the ramp, then WINDOW and WINDOW_PER_FARAD for the load) runs on for
+# EXTENSIONS more windows, and then fails
 FIRST_EDGE = 0.1e-9
-TAIL = 0.01e-9
-SETTLE = 1.0e-9
-POINTS_PER_HALF = 40
+WINDOW = 1.0e-9
+WINDOW_PER_FARAD = 40e-9 / 1e-12
+EXTENSIONS = 4
+POINTS_PER_WINDOW = 40
 RUN_TIMEOUT = 3600
 
 # the grid point of the side-state search and of the input capacitance
@@ -135,10 +151,12 @@ def library_target(name):
 
 
 def kit_target(name):
-    cell = cells.KIT_CELLS.get(name)
-    if cell is None:
-        raise CharacteriseError(f"{name}: not a kit cell with a described function")
-    netlist = studies.kit_path(studies.KIT_CELLS, "kit cell netlists")
+    """A kit cell as the kit's Liberty and LEF describe it, on its layout as sign-off extracts it."""
+    try:
+        cell = kitcells.read_cell(name, studies.kit_path(kitcells.KIT_LIBERTY, "kit Liberty"))
+    except kitcells.KitCellError as error:
+        raise CharacteriseError(str(error)) from None
+    netlist = config.build_dir() / "extracted" / f"{name}.spice"
     return Target(cell, netlist, lef_area(studies.kit_path(KIT_LEF, "kit LEF"), name))
 
 
@@ -175,11 +193,18 @@ class Run:
     load: int
 
 
-def edge_times(transition, load, settle_per_farad):
-    """Ramp length and the window from the edge's start in which every output must settle, in s."""
+def edge_times(transition, load):
+    """Ramp length, first window and the longest run from the edge's start, in s."""
     ramp = transition / (SLEW_HIGH - SLEW_LOW)
-    half = ramp + SETTLE + settle_per_farad * load
-    return ramp, half
+    window = ramp + WINDOW + WINDOW_PER_FARAD * load
+    return ramp, window, window * (1 + EXTENSIONS)
+
+
+def final_state(cell, state, related, edge):
+    """Every input's level once the related pin's edge is over, in the cell's pin order."""
+    levels = dict(state)
+    levels[related] = edge == "rise"
+    return tuple((pin, levels[pin]) for pin in cell.inputs)
 
 
 def source_wave(level, vdd, edge=None, ramp=None):
@@ -196,7 +221,7 @@ def pwl(values):
 
 
 class Deck:
-    """A deck that holds one cell and runs a list of transients or operating points."""
+    """The circuit of one cell with its sources and loads, and the control lines of its runs."""
 
     def __init__(self, target, corner, models, title):
         self.target = target
@@ -214,7 +239,8 @@ class Deck:
         if absent:
             raise CharacteriseError(f"{target.netlist}: {self.cell.name} lacks ports {' '.join(absent)}")
 
-    def header(self, options):
+    def circuit(self, options=None):
+        """The circuit that a session sources once: models, corner, cell, sources and loads."""
         vdd = self.corner.vdd
         lines = [
             f"* {self.title}",
@@ -222,7 +248,7 @@ class Deck:
             f".temp {self.corner.temp:g}",
             f".param vdd={vdd:g}",
             f".include {self.target.netlist}",
-            options,
+            options or OPTIONS,
         ]
 
         # supplies, inputs and loads
@@ -233,39 +259,105 @@ class Deck:
         for pin in self.cell.functions:
             lines.append(f"cload_{pin.lower()} {pin.lower()} 0 1f")
         lines.append(f"xdut {' '.join(port.lower() for port in self.ports)} {self.cell.name}")
-        return lines
+        return "\n".join(lines + [".end"]) + "\n"
 
-    def transients(self, related, runs, settle_per_farad):
-        """A deck that writes run<n>_rise.txt and run<n>_fall.txt for each run, each from an operating point."""
+    def transient_lines(self, related, runs, prefix="", points=None, fixed=None):
+        """Control lines that write PREFIXrun<n>_rise.txt and _fall.txt for each run, each from an operating point.
+
+        Each transient ends by the stop of stop_lines. The static current of
+        each final state comes from an operating point first. The benchmark's
+        baseline passes fixed, a function of ramp and load that gives a window
+        to run instead, with no stop.
+        """
         vdd = self.corner.vdd
-        lines = self.header(OPTIONS)
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        points = points or POINTS_PER_WINDOW
+        lines = ["delete all"]
+        finals = _unique(final_state(self.cell, run.state, related, edge) for run in runs for edge in EDGES)
+        for number, state in enumerate(finals):
+            lines += self.static_lines(number, state)
         vectors = [f"v({related.lower()})"] + [f"v({pin.lower()})" for pin in self.cell.functions]
         vectors += [f"i(v{port.lower()})" for port in POWERED] + [f"i(vin_{related.lower()})"]
         for number, run in enumerate(runs):
             transition = self.cell.transitions[run.transition] * 1e-9
             load = self.cell.loads[run.load] * 1e-12
-            ramp, half = edge_times(transition, load, settle_per_farad)
+            ramp, window, longest = edge_times(transition, load)
             levels = dict(run.state)
             for pin in self.cell.functions:
                 lines.append(f"alter cload_{pin.lower()} = {load:.6g}")
             for edge in EDGES:
 
-                # set the side state and the edge, then run it
+                # set the side state and the edge, then run it to the stop
                 for pin in self.cell.inputs:
                     wave = source_wave(False, vdd, edge, ramp) if pin == related else source_wave(levels[pin], vdd)
                     lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl(wave)} ]")
-                lines.append(f"tran {ramp / 20:.6g} {FIRST_EDGE + half + TAIL:.9g} 0 {half / POINTS_PER_HALF:.6g}")
-                lines.append(f"wrdata run{number}_{edge}.txt {' '.join(vectors)}")
-                lines.append("destroy all")
-        lines += ["quit", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+                final = final_state(self.cell, run.state, related, edge)
+                end = FIRST_EDGE + longest
+                if fixed is None:
+                    lines += self.stop_lines(finals.index(final), final, FIRST_EDGE + ramp)
+                else:
+                    end = FIRST_EDGE + fixed(ramp, load)
+                lines.append(f"tran {ramp / 20:.6g} {end:.9g} 0 {window / points:.6g}")
+                lines.append(f"wrdata {prefix}run{number}_{edge}.txt {' '.join(vectors)}")
 
-    def operating_points(self, states):
-        """A deck that writes state<n>.txt with every source's current for each input state."""
+                # An operating point after the stop would test its conditions, which name time.
+                lines += ["destroy all", "delete all"]
+        return lines
+
+    def static_lines(self, number, state):
+        """Control lines that keep each powered supply's static current in a state, less and plus STOP_CURRENT."""
+        lines = [f"alter @vin_{pin.lower()}[pwl] = [ {pwl(source_wave(level, self.corner.vdd))} ]"
+                 for pin, level in state]
+        lines.append("op")
+        for port in POWERED:
+            name = f"s{number}_{port.lower()}"
+            lines += [f"let {name}_low = i(v{port.lower()}) - {STOP_CURRENT:g}",
+                      f"let {name}_high = i(v{port.lower()}) + {STOP_CURRENT:g}",
+                      f'set {name}_low = "$&{name}_low"',
+                      f'set {name}_high = "$&{name}_high"']
+        lines.append("destroy all")
+        return lines
+
+    def stop_lines(self, number, state, edge_end):
+        """The stop of one transient. It is issued before every run, since a reset drops it."""
         vdd = self.corner.vdd
-        lines = self.header(f".option gmin={LEAKAGE_GMIN:g}")
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        conditions = [f"time > {edge_end:.9g}"]
+        for pin in self.cell.functions:
+            rail = vdd if self.cell.value(pin, state) else 0.0
+            conditions += [f"v({pin.lower()}) > {rail - vdd * STOP_LEVEL:.6g}",
+                           f"v({pin.lower()}) < {rail + vdd * STOP_LEVEL:.6g}"]
+        for port in POWERED:
+            name = f"s{number}_{port.lower()}"
+            conditions += [f"i(v{port.lower()}) > ${name}_low", f"i(v{port.lower()}) < ${name}_high"]
+        return ["stop " + " ".join(f"when {condition}" for condition in conditions)]
+
+    def probe_lines(self, related, runs, window, prefix=""):
+        """Control lines for runs whose outcome is not known beforehand: a fixed window and no stop.
+
+        Each writes PREFIXprobe<n>.txt for the related pin's rising edge; read
+        them with probe_crossing.
+        """
+        vdd = self.corner.vdd
+        vectors = [f"v({related.lower()})"] + [f"v({pin.lower()})" for pin in self.cell.functions]
+        lines = ["delete all"]
+        for number, run in enumerate(runs):
+            transition = self.cell.transitions[run.transition] * 1e-9
+            load = self.cell.loads[run.load] * 1e-12
+            ramp = transition / (SLEW_HIGH - SLEW_LOW)
+            levels = dict(run.state)
+            for pin in self.cell.functions:
+                lines.append(f"alter cload_{pin.lower()} = {load:.6g}")
+            for pin in self.cell.inputs:
+                wave = source_wave(False, vdd, "rise", ramp) if pin == related else source_wave(levels[pin], vdd)
+                lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl(wave)} ]")
+            lines.append(f"tran {ramp / 20:.6g} {FIRST_EDGE + ramp + window:.9g} 0 {window / POINTS_PER_WINDOW:.6g}")
+            lines.append(f"wrdata {prefix}probe{number}.txt {' '.join(vectors)}")
+            lines.append("destroy all")
+        return lines
+
+    def operating_point_lines(self, states, prefix=""):
+        """Control lines that write PREFIXstate<n>.txt with every source's current, at the leakage gmin."""
+        vdd = self.corner.vdd
+        lines = ["delete all", f"option gmin={LEAKAGE_GMIN:g}"]
         vectors = [f"i(v{port.lower()})" for port in SUPPLY_PORTS]
         vectors += [f"i(vin_{pin.lower()})" for pin in self.cell.inputs]
         vectors += [f"v({pin.lower()})" for pin in self.cell.functions]
@@ -273,25 +365,35 @@ class Deck:
             for pin, level in state:
                 lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl(source_wave(level, vdd))} ]")
             lines.append("op")
-            lines.append(f"wrdata state{number}.txt {' '.join(vectors)}")
+            lines.append(f"wrdata {prefix}state{number}.txt {' '.join(vectors)}")
             lines.append("destroy all")
-        lines += ["quit", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+        lines.append(f"option gmin={TRANSIENT_GMIN:g}")
+        return lines
+
+
+def probe_crossing(waves, pin, level, direction, after):
+    """When a probe's output passed the level in the direction, or None if it did not switch in its window."""
+    name = f"{waves.source} {pin}"
+    time, wave = measure.check_wave(waves["time"], waves[f"v({pin.lower()})"], name)
+    if not time[0] <= after <= time[-1]:
+        raise measure.MeasureError(f"{name}: {after:.4g} s is outside the run, {time[0]:.4g} s to {time[-1]:.4g} s")
+    found = [moment for moment in measure.crossings(time, wave, level, direction, name) if moment >= after]
+    return found[0] if found else None
 
 
 # measurements of one run
 
-def edge_figures(edge_waves, cell, related, run, vdd, transition, load, settle_per_farad):
+def edge_figures(edge_waves, cell, related, run, vdd, transition, load):
     """Delay, slew and energy of every output that switches, for the related pin's rise and fall.
 
     Takes {edge: waves} and returns {edge: {"outputs": {pin: (direction, delay, slew)},
-    "energy": J, "charge": C}}.
+    "energy": J, "charge": C, "extensions": windows added, "points": time points}}.
+    Each run must have stopped before its longest window ended.
     """
-    ramp, half = edge_times(transition, load, settle_per_farad)
+    ramp, window, longest = edge_times(transition, load)
     levels = dict(run.state)
     figures = {}
     start = FIRST_EDGE
-    stop = start + half
     for edge in EDGES:
         waves = edge_waves[edge]
         time = waves["time"]
@@ -300,6 +402,7 @@ def edge_figures(edge_waves, cell, related, run, vdd, transition, load, settle_p
         name = f"{waves.source} {related} {edge}"
         before = cell_outputs(cell, levels, related, edge == "fall")
         after = cell_outputs(cell, levels, related, edge == "rise")
+        stop = settled_end(time, waves, cell, after, vdd, start + longest, name)
 
         # outputs settled at both ends, the input's 50% crossing, then each output that changes
         level = DELAY_LEVEL * vdd
@@ -308,12 +411,13 @@ def edge_figures(edge_waves, cell, related, run, vdd, transition, load, settle_p
         rising = 0
         for pin in cell.functions:
             wave = waves[f"v({pin.lower()})"]
-            for moment_name, at, high in (("start", start, before[pin]), ("end", stop, after[pin])):
+            for moment_name, at, high, share in (("start", start, before[pin], SETTLED),
+                                                 ("end", stop, after[pin], STOP_LEVEL)):
                 found = measure.sample(time, wave, at, f"{name} {pin}")
                 rail = vdd if high else 0.0
-                if abs(found - rail) > SETTLED * vdd:
+                if abs(found - rail) > share * vdd:
                     raise measure.MeasureError(f"{name}: {pin} is at {found:.4g} V at the {moment_name} of "
-                                               f"the edge, not within {SETTLED:.0%} of {rail:g} V")
+                                               f"the edge, not within {share:.1%} of {rail:g} V")
             if before[pin] == after[pin]:
                 continue
             direction = "rise" if after[pin] else "fall"
@@ -327,8 +431,27 @@ def edge_figures(edge_waves, cell, related, run, vdd, transition, load, settle_p
         resting = 0.5 * (measure.sample(time, power, start) + measure.sample(time, power, stop))
         energy = drawn - resting * (stop - start) - rising * load * vdd * vdd
         charge = -measure.energy(time, source, 1.0, start, stop, f"{name} input source")
-        figures[edge] = {"outputs": outputs, "energy": energy, "charge": charge}
+        extensions = max(0, math.ceil((stop - start) / window - 1e-9) - 1)
+        figures[edge] = {"outputs": outputs, "energy": energy, "charge": charge, "extensions": extensions,
+                         "points": int(np.asarray(time).size)}
     return figures
+
+
+def settled_end(time, waves, cell, after, vdd, end, name):
+    """The run's last time, which must come before the end of its longest window."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2:
+        raise measure.MeasureError(f"{name}: fewer than two points")
+    last = float(time[-1])
+    if last < end * (1 - 1e-9):
+        return last
+    levels = []
+    for pin in cell.functions:
+        wave = waves[f"v({pin.lower()})"]
+        levels.append(f"{pin} at {float(wave[-1]):.4g} V (final rail {vdd if after[pin] else 0.0:g} V)")
+    currents = [f"i(v{port.lower()}) {float(waves[f'i(v{port.lower()})'][-1]) * 1e6:.4g} uA" for port in POWERED]
+    raise measure.MeasureError(f"{name}: not settled by the end of its {1 + EXTENSIONS} windows at {end * 1e9:.4g} ns: "
+                               f"{', '.join(levels + currents)}")
 
 
 def slew(time, wave, vdd, direction, after, name):
@@ -397,63 +520,24 @@ def choose_states(arcs, results):
     return chosen
 
 
-# jobs
+# chunks of work
 
-class PinJob:
-    """Runs of one related pin at one corner in one ngspice process, or two with a side-state search.
+@dataclass(frozen=True)
+class Chunk:
+    """Runs of one related pin, or the leakage states, of one cell at one corner, sent to a session at once."""
+    corner: Corner
+    target: Target
+    kind: str  # "search", "grid" or "leakage"
+    related: str = ""
+    runs: tuple = ()
 
-    A pin whose arcs each have one side state is split into parts of a few
-    states, so that the pool stays busy; a pin with a search runs whole.
-    """
+    @property
+    def group(self):
+        return (self.corner.name, self.target.cell.name)
 
-    def __init__(self, target, corner, related, folder, models, init, part=None):
-        self.target, self.corner, self.related = target, corner, related
-        self.folder, self.models, self.init = Path(folder), models, init
-        self.part = part
-        self.cell = target.cell
-        self.arcs = [arc for arc in self.cell.arcs() if arc.related_pin == related]
-        self.settle = self.cell.settle_ns_per_pf * 1e-9 / 1e-12
-        if part is not None:
-            self.size = len(part)
-        else:
-            states = _unique(state for arc in self.arcs for state in arc.side_states)
-            self.size = len(states) * len(self.cell.transitions) * len(self.cell.loads)
-
-    def run_list(self, runs, label):
-        deck = Deck(self.target, self.corner, self.models, f"{self.cell.name} {self.related} {label} "
-                    f"at {self.corner.name}")
-        folder = self.folder / label
-        studies.run_ngspice(deck.transients(self.related, runs, self.settle), folder, self.init, RUN_TIMEOUT)
-        results = {}
-        for number, run in enumerate(runs):
-            waves = {edge: measure.read_wrdata(folder / f"run{number}_{edge}.txt") for edge in EDGES}
-            transition = self.cell.transitions[run.transition] * 1e-9
-            load = self.cell.loads[run.load] * 1e-12
-            results[run] = edge_figures(waves, self.cell, self.related, run, self.corner.vdd,
-                                        transition, load, self.settle)
-        return results
-
-    def grid(self, states):
-        return [Run(state, transition, load) for state in states
-                for transition in range(len(self.cell.transitions)) for load in range(len(self.cell.loads))]
-
-    def __call__(self):
-        """Returns the chosen side states and every run's figures."""
-        if self.part is not None:
-            return {"chosen": {}, "results": self.run_list(list(self.part), "grid")}
-
-        # search the side states
-        searched = [arc for arc in self.arcs if len(arc.side_states) > 1]
-        results = {}
-        if searched:
-            search = [Run(state, *SEARCH_POINT) for arc in searched for state in arc.side_states]
-            results = self.run_list(_unique(search), "search")
-        chosen = choose_states(self.arcs, results)
-
-        # run the grid for the chosen states, with the capacitance runs
-        runs = self.grid(_unique(chosen.values())) + capacitance_runs(self.cell, self.related)
-        results.update(self.run_list([run for run in _unique(runs) if run not in results], "grid"))
-        return {"chosen": chosen, "results": results}
+    @property
+    def name(self):
+        return " ".join(part for part in (*self.group, self.related, self.kind) if part)
 
 
 def capacitance_runs(cell, related):
@@ -461,31 +545,226 @@ def capacitance_runs(cell, related):
     return [Run(state, *CAPACITANCE_POINT) for state in cell.states(others)]
 
 
-def states_per_job(workers):
-    """Side states of a pin that one job runs over the whole grid."""
-    # Every job spends about 8 s loading the models. Two workers finish
-    # sooner with fewer loads, more workers with smaller jobs that keep them
-    # all busy.
-    return 4 if workers <= 2 else 2
-
-
-def pin_jobs(target, corner, related, folder, models, init, per_job=2):
-    """The jobs of one related pin: whole with a search, else in parts of a few side states."""
+def grid_chunks(corner, target, related, states, done=()):
+    """One chunk for each side state and input transition over every load, then the capacitance runs left."""
     cell = target.cell
-    arcs = [arc for arc in cell.arcs() if arc.related_pin == related]
-    if not arcs:
-        raise CharacteriseError(f"{cell.name}: input {related} has no arc")
-    if any(len(arc.side_states) > 1 for arc in arcs):
-        return [PinJob(target, corner, related, folder, models, init)]
-    states = _unique(arc.side_states[0] for arc in arcs)
-    groups = [[Run(state, transition, load) for state in states[start:start + per_job]
-               for transition in range(len(cell.transitions)) for load in range(len(cell.loads))]
-              for start in range(0, len(states), per_job)]
+    chunks = []
+    taken = set(done)
+    for state in states:
+        for transition in range(len(cell.transitions)):
+            runs = [Run(state, transition, load) for load in range(len(cell.loads))]
+            runs = [run for run in runs if run not in taken]
+            taken.update(runs)
+            if runs:
+                chunks.append(Chunk(corner, target, "grid", related, tuple(runs)))
+    rest = [run for run in capacitance_runs(cell, related) if run not in taken]
+    if rest:
+        chunks.append(Chunk(corner, target, "grid", related, tuple(rest)))
+    return chunks
 
-    # the states that move no output give only the capacitance, in the last job
-    groups[-1] += [run for run in capacitance_runs(cell, related) if run.state not in states]
-    return [PinJob(target, corner, related, Path(folder) / f"part{number}", models, init, tuple(runs))
-            for number, runs in enumerate(groups)]
+
+def first_chunks(corner, target):
+    """The chunks that need no earlier result: a search for each pin that has one, else its grid, then leakage."""
+    cell = target.cell
+    chunks = []
+    for related in cell.inputs:
+        arcs = [arc for arc in cell.arcs() if arc.related_pin == related]
+        if not arcs:
+            raise CharacteriseError(f"{cell.name}: input {related} has no arc")
+        if any(len(arc.side_states) > 1 for arc in arcs):
+            search = _unique(Run(state, *SEARCH_POINT) for arc in arcs for state in arc.side_states)
+            chunks.append(Chunk(corner, target, "search", related, tuple(search)))
+        else:
+            chunks += grid_chunks(corner, target, related, _unique(arc.side_states[0] for arc in arcs))
+    states = tuple(cell.leakage_states) or tuple(cell.states())
+    chunks.append(Chunk(corner, target, "leakage", "", states))
+    return chunks
+
+
+def run_chunk(chunk, session, models_deck, number, **timing):
+    """Run a chunk in a session and measure it. Returns {Run: figures} or the leakage figures.
+
+    timing goes to Deck.transient_lines, for the benchmark.
+    """
+    cell = chunk.target.cell
+    prefix = f"c{number}_"
+    folder = session.folder
+    if chunk.kind == "leakage":
+        session.run(models_deck.operating_point_lines(chunk.runs, prefix))
+        result = leakage_figures(folder, prefix, cell, chunk.runs, chunk.corner.vdd)
+        names = [folder / f"{prefix}state{index}.txt" for index in range(len(chunk.runs))]
+    else:
+        session.run(models_deck.transient_lines(chunk.related, chunk.runs, prefix, **timing))
+        result = {}
+        names = []
+        for index, run in enumerate(chunk.runs):
+            files = {edge: folder / f"{prefix}run{index}_{edge}.txt" for edge in EDGES}
+            waves = {edge: measure.read_wrdata(path) for edge, path in files.items()}
+            transition = cell.transitions[run.transition] * 1e-9
+            load = cell.loads[run.load] * 1e-12
+            result[run] = edge_figures(waves, cell, chunk.related, run, chunk.corner.vdd, transition, load)
+            names += files.values()
+
+    # the files of a chunk that was measured are not needed again
+    for path in names:
+        path.unlink()
+    return result
+
+
+def leakage_figures(folder, prefix, cell, states, vdd):
+    found = []
+    for number, state in enumerate(states):
+        waves = measure.read_wrdata(Path(folder) / f"{prefix}state{number}.txt")
+        check_levels(waves, cell, state, vdd)
+        power = 0.0
+        for port, level in SUPPLY_PORTS.items():
+            power += measure.leakage(waves, f"v{port.lower()}", vdd if level == "vdd" else 0.0)
+        for pin, high in state:
+            power += measure.leakage(waves, f"vin_{pin.lower()}", vdd if high else 0.0)
+        found.append({"when": cells.when_text(state), "value": power * 1e9})
+    default = measure.mean([entry["value"] for entry in found], f"{cell.name} leakage")
+    return {"default": default, "states": found}
+
+
+class Plan:
+    """The chunks of every cell at every corner, handed out to worker threads.
+
+    A worker keeps its session, and so its loaded models, for as long as its
+    cell and corner have chunks left. When they run out it moves to the
+    group with the most chunks beyond the workers already on it, unless
+    those chunks, shared with one more worker, would take less time than a
+    model load, as measured so far. It stops when no group is left to move
+    to. A search's result adds the grid of the states it chose.
+    """
+
+    def __init__(self, targets, corner_list):
+        self.queues = {}
+        for corner in corner_list:
+            for target in targets:
+                chunks = first_chunks(corner, target)
+                self.queues[chunks[0].group] = list(chunks)
+        self.workers = {group: 0 for group in self.queues}
+        self.searching = 0
+        self.results = {}
+        self.chosen = {}
+        self.leakage = {}
+        self.errors = []
+        self.transients = 0
+        self.loads = 0
+        self.count = 0
+        self.chunk_seconds = {group: [0.0, 0] for group in self.queues}
+        self.load_seconds = [0.0, 0]
+        self.lock = threading.Condition()
+
+    def take(self, group):
+        """The next chunk and its number for a worker on group (None for a new worker), or None to stop."""
+        with self.lock:
+            while True:
+                if self.errors:
+                    return None
+                if group is not None and self.queues[group]:
+                    return self.handed(self.queues[group].pop(0))
+                spare = [(len(chunks) - self.workers[name], name) for name, chunks in self.queues.items()
+                         if len(chunks) > self.workers[name] and self.worth_a_load(name)]
+                if spare:
+                    best = max(spare, key=lambda item: item[0])[1]
+                    if group is not None:
+                        self.workers[group] -= 1
+                    self.workers[best] += 1
+                    self.loads += 1
+                    return self.handed(self.queues[best].pop(0))
+                if not self.searching:
+                    if group is not None:
+                        self.workers[group] -= 1
+                    return None
+                self.lock.wait()
+
+    def worth_a_load(self, group):
+        """Whether the chunks left in group, shared with one more worker, outlast a model load."""
+        seconds, chunks = self.chunk_seconds[group]
+        load, loads = self.load_seconds
+        if not chunks or not loads:
+            return True
+        return len(self.queues[group]) * seconds / chunks / (self.workers[group] + 1) > load / loads
+
+    def loaded(self, seconds):
+        with self.lock:
+            self.load_seconds[0] += seconds
+            self.load_seconds[1] += 1
+
+    def handed(self, chunk):
+        self.searching += chunk.kind == "search"
+        self.count += 1
+        return chunk, self.count
+
+    def done(self, chunk, result, seconds=0.0):
+        with self.lock:
+            key = (*chunk.group, chunk.related)
+            self.chunk_seconds[chunk.group][0] += seconds
+            self.chunk_seconds[chunk.group][1] += 1
+            if chunk.kind == "leakage":
+                self.leakage[chunk.group] = result
+            else:
+                self.results.setdefault(key, {}).update(result)
+                self.transients += 2 * len(chunk.runs)
+            if chunk.kind == "search":
+                self.searching -= 1
+                try:
+                    self.queue_grid(chunk, result)
+                except (measure.MeasureError, CharacteriseError) as error:
+                    self.errors.append(f"{chunk.name}: {error}")
+            self.lock.notify_all()
+
+    def queue_grid(self, chunk, result):
+        """The grid of the states that a search chose, ahead of the group's other chunks."""
+        cell = chunk.target.cell
+        arcs = [arc for arc in cell.arcs() if arc.related_pin == chunk.related]
+        chosen = choose_states(arcs, result)
+        self.chosen[(*chunk.group, chunk.related)] = chosen
+        grid = grid_chunks(chunk.corner, chunk.target, chunk.related, _unique(chosen.values()), result)
+        self.queues[chunk.group][:0] = grid
+
+    def failed(self, chunk, error):
+        with self.lock:
+            self.searching -= chunk.kind == "search"
+            self.errors.append(f"{chunk.name}: {error}")
+            self.lock.notify_all()
+
+
+def work(plan, number, folder, models, init):
+    """One worker thread: chunks in a session of its own, in folder/worker<number>/CORNER_CELL."""
+    group, session, deck = None, None, None
+    try:
+        while True:
+            taken = plan.take(group)
+            if taken is None:
+                return
+            chunk, count = taken
+            try:
+                if chunk.group != group:
+                    if session is not None:
+                        session.close()
+                        session = None
+                    group = chunk.group
+                    deck = Deck(chunk.target, chunk.corner, models, f"{chunk.target.cell.name} at {chunk.corner.name}")
+                    start = clock.monotonic()
+                    session = Session(deck.circuit(), Path(folder) / f"worker{number}" / "_".join(group),
+                                      init, RUN_TIMEOUT)
+                    plan.loaded(clock.monotonic() - start)
+                start = clock.monotonic()
+                result = run_chunk(chunk, session, deck, count)
+            except (CharacteriseError, SessionError, measure.MeasureError, cells.FunctionError) as error:
+                plan.failed(chunk, error)
+                return
+            except Exception as error:
+
+                # Let the other workers stop rather than wait for this chunk.
+                plan.failed(chunk, f"{type(error).__name__}: {error}")
+                raise
+            plan.done(chunk, result, clock.monotonic() - start)
+    finally:
+        if session is not None:
+            session.close()
 
 
 def pin_tables(cell, related, chosen, results, vdd):
@@ -526,35 +805,6 @@ def pin_tables(cell, related, chosen, results, vdd):
     return arcs, capacitance
 
 
-class LeakageJob:
-    """Operating points of every input state, or the cell's named states."""
-
-    def __init__(self, target, corner, folder, models, init):
-        self.target, self.corner = target, corner
-        self.folder, self.models, self.init = Path(folder), models, init
-        self.size = 0
-
-    def __call__(self):
-        cell = self.target.cell
-        states = list(cell.leakage_states) or list(cell.states())
-        deck = Deck(self.target, self.corner, self.models, f"{cell.name} leakage at {self.corner.name}")
-        folder = self.folder / "leakage"
-        studies.run_ngspice(deck.operating_points(states), folder, self.init, RUN_TIMEOUT)
-        vdd = self.corner.vdd
-        found = []
-        for number, state in enumerate(states):
-            waves = measure.read_wrdata(folder / f"state{number}.txt")
-            check_levels(waves, cell, state, vdd)
-            power = 0.0
-            for port, level in SUPPLY_PORTS.items():
-                power += measure.leakage(waves, f"v{port.lower()}", vdd if level == "vdd" else 0.0)
-            for pin, high in state:
-                power += measure.leakage(waves, f"vin_{pin.lower()}", vdd if high else 0.0)
-            found.append({"when": cells.when_text(state), "value": power * 1e9})
-        default = measure.mean([entry["value"] for entry in found], f"{cell.name} leakage")
-        return {"default": default, "states": found}
-
-
 def check_levels(waves, cell, state, vdd):
     for pin in cell.functions:
         level = waves[f"v({pin.lower()})"]
@@ -570,14 +820,6 @@ def _unique(items):
     return list(dict.fromkeys(items))
 
 
-def _timed(job):
-    start = clock.monotonic()
-    try:
-        return job(), None, clock.monotonic() - start
-    except (CharacteriseError, studies.StudyError, measure.MeasureError, cells.FunctionError) as error:
-        return None, str(error), clock.monotonic() - start
-
-
 # the whole library
 
 def characterise(targets, corner_list, folder, library_folder, library_prefix, workers=None):
@@ -585,85 +827,82 @@ def characterise(targets, corner_list, folder, library_folder, library_prefix, w
     models = studies.kit_path(MODELS, "model library")
     init = studies.kit_path(KIT_INIT, "ngspice start-up file")
     workers = workers or config.workers_present()
-    per_job = states_per_job(workers)
     for target in targets:
         if not Path(target.netlist).is_file():
             raise CharacteriseError(f"{target.netlist}: netlist not found")
-
-    # jobs for each related pin and one for leakage, the largest first
-    jobs = []
-    for corner in corner_list:
-        for target in targets:
-            base = Path(folder) / corner.name / target.cell.name
-            for pin in target.cell.inputs:
-                for number, job in enumerate(pin_jobs(target, corner, pin, base / pin, models, init, per_job)):
-                    jobs.append(((corner.name, target.cell.name, pin, str(number)), job))
-            jobs.append(((corner.name, target.cell.name, "leakage"),
-                         LeakageJob(target, corner, base, models, init)))
-    jobs.sort(key=lambda item: -item[1].size)
-    print(f"characterise: {len(targets)} cells at {len(corner_list)} corners, {len(jobs)} jobs "
+        Deck(target, corner_list[0], models, target.cell.name)
+    plan = Plan(targets, corner_list)
+    chunks = sum(len(chunks) for chunks in plan.queues.values())
+    print(f"characterise: {len(targets)} cells at {len(corner_list)} corners, {chunks} chunks before any search, "
           f"on {workers} workers", flush=True)
 
     # run them
     start = clock.monotonic()
-    outcomes = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_timed, job): key for key, job in jobs}
-        for future in as_completed(futures):
-            key = futures[future]
-            result, error, seconds = future.result()
-            outcomes[key] = (result, error)
-            state = "done" if error is None else f"failed: {error}"
-            print(f"characterise: {' '.join(key)} {state} ({seconds:.0f} s)", flush=True)
-    failed = [f"{' '.join(key)}: {error}" for key, (_, error) in outcomes.items() if error]
-    if failed:
-        raise CharacteriseError("characterise could not measure every figure:\n  " + "\n  ".join(failed))
+    before = child_seconds()
+    if Path(folder).exists():
+        shutil.rmtree(folder)
+    threads = [threading.Thread(target=work, args=(plan, number, folder, models, init)) for number in range(workers)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if plan.errors:
+        raise CharacteriseError("characterise could not measure every figure:\n  " + "\n  ".join(plan.errors))
+    seconds = child_seconds() - before
+    print(f"characterise: {plan.transients} transients, {plan.loads} model loads, {seconds:.0f} CPU-s in ngspice, "
+          f"{clock.monotonic() - start:.0f} s", flush=True)
 
     # write one library for each corner
     written = []
     for corner in corner_list:
-        library = [assemble(target, corner, outcomes) for target in targets]
+        library = [assemble(target, corner, plan) for target in targets]
         name = f"{library_prefix}__{corner.name}"
         path = Path(library_folder) / f"{name}.lib"
         corner_data = {"name": corner.name, "temp": corner.temp, "vdd": corner.vdd}
         liberty.write_library(path, name, corner_data, library, "tallycheck's characterise step")
         print(f"characterise: wrote {path}", flush=True)
         written.append(path)
-    print(f"characterise: {clock.monotonic() - start:.0f} s in all", flush=True)
     return written
 
 
-def assemble(target, corner, outcomes):
-    """One cell's Liberty data from its jobs' outcomes at one corner."""
+def child_seconds():
+    """CPU time of the ngspice processes that have ended."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def assemble(target, corner, plan):
+    """One cell's Liberty data from the plan's results at one corner."""
     cell = target.cell
     inputs, outputs = {}, {pin: {"function": text, "max_capacitance": max(cell.loads), "arcs": []}
                            for pin, text in cell.functions.items()}
     for pin in cell.inputs:
+        key = (corner.name, cell.name, pin)
         chosen = {(arc.pin, table): arc.side_states[0] for arc in cell.arcs()
                   if arc.related_pin == pin and len(arc.side_states) == 1 for table in TABLE_PICKS}
-        results = {}
-        for key, (result, _) in outcomes.items():
-            if key[:3] == (corner.name, cell.name, pin):
-                chosen.update(result["chosen"])
-                results.update(result["results"])
-        arcs, capacitance = pin_tables(cell, pin, chosen, results, corner.vdd)
+        chosen.update(plan.chosen.get(key, {}))
+        arcs, capacitance = pin_tables(cell, pin, chosen, plan.results.get(key, {}), corner.vdd)
         inputs[pin] = capacitance
         for arc in arcs:
             outputs[arc["pin"]]["arcs"].append(arc)
-    leakage = outcomes[(corner.name, cell.name, "leakage")][0]
+    leakage = plan.leakage[(corner.name, cell.name)]
     return {"name": cell.name, "area": target.area, "leakage": leakage, "inputs": inputs, "outputs": outputs}
 
 
 def characterise_kit_reference(workers=None):
-    """The kit's cells of the reference configuration, from the kit's own netlists."""
+    """The kit's cells of the reference configuration, on their layouts as sign-off extracts them."""
     configuration = config.root() / KIT_REFERENCE
+    if not configuration.is_file():
+        raise CharacteriseError(f"{configuration}: not found")
     with open(configuration, "rb") as handle:
         names = tomllib.load(handle).get("library", {}).get("cells")
     if not names:
         raise CharacteriseError(f"{configuration}: library.cells is missing or empty")
+    targets = [kit_target(name) for name in names]
+    layout.run_extract(KIT_REFERENCE, names)
     folder = config.build_dir() / "kit_reference"
-    return characterise([kit_target(name) for name in names], corners(KIT_REFERENCE), folder / "characterise",
-                        folder / "lib", "kit_reference", workers)
+    return characterise(targets, corners(KIT_REFERENCE), folder / "characterise", folder / "lib", "kit_reference",
+                        workers)
 
 
 def characterise_library(cell_names=None, workers=None):

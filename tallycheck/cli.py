@@ -8,6 +8,7 @@ from tallycheck.block import BlockError
 from tallycheck.cells import FunctionError
 from tallycheck.characterise import CharacteriseError
 from tallycheck.libread import LibertyReadError
+from tallycheck.session import SessionError
 from tallycheck.liberty import LibertyError
 from tallycheck.squarelaw import FitError
 from tallycheck.verilog import ModelError
@@ -49,6 +50,12 @@ def run_characterise(args):
 def run_kit_reference(args):
     from tallycheck import characterise
     characterise.characterise_kit_reference(args.workers)
+
+
+def run_benchmark(args):
+    from tallycheck import benchmark
+    for line in benchmark.run_benchmark(args.workers, args.repeats):
+        print(line, flush=True)
 
 
 def run_models(args):
@@ -115,6 +122,13 @@ def main(argv=None):
     step.add_argument("--workers", type=int, default=None, help="default: the cores present")
     step.set_defaults(func=run_kit_reference)
 
+    step = steps.add_parser("benchmark", help="CPU-seconds a transient of the characteriser and its largest "
+                            "difference from a finer run, on tc_bdec3_1's C and RC netlists")
+    step.add_argument("--workers", type=int, default=4, help="default: 4")
+    step.add_argument("--repeats", type=int, default=3, help="runs of each setting, of which the least CPU time "
+                      "counts (default: 3)")
+    step.set_defaults(func=run_benchmark)
+
     step = steps.add_parser("models", help="Verilog models with delays from the Liberty file into build/verilog")
     step.add_argument("--liberty", default=None, help="default: build/lib/tallycheck__tt_025C_1v80.lib")
     step.add_argument("--output", default="build/verilog", help="default: build/verilog")
@@ -147,7 +161,7 @@ def main(argv=None):
     try:
         args.func(args)
     except (BlockError, config.ConfigError, measure.MeasureError, studies.StudyError, CharacteriseError, LibertyError,
-            LibertyReadError, ModelError, FunctionError, FitError) as error:
+            LibertyReadError, ModelError, FunctionError, FitError, SessionError) as error:
         print(f"tallycheck: {error}", file=sys.stderr)
         return 1
     return 0

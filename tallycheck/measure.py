@@ -9,7 +9,7 @@ import numpy as np
 # ngspice lines that make a run's results worthless
 ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|\berror:|simulation\(s\) aborted|interrupted due to error|"
-    r"timestep too small|no such vector|unable to open|could not find|unknown subckt|"
+    r"timestep too small|no such vector|no such command|is not available or has zero length|unable to open|could not find|unknown subckt|"
     r"too (few|many) parameters for subcircuit|is not a valid .* line, ignored|singular matrix",
     re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -100,7 +100,7 @@ def printed_figures(log_text, names, log):
     return figures
 
 
-def _check_wave(time, wave, name):
+def check_wave(time, wave, name):
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.ndim != 1 or time.shape != wave.shape:
@@ -118,7 +118,7 @@ def crossing(time, wave, level, direction, after=None, name="wave"):
     """First time at or after 'after' that the wave passes level in the direction, linearly interpolated."""
     if direction not in DIRECTIONS:
         raise MeasureError(f"{name}: direction {direction} is not rise or fall")
-    time, wave = _check_wave(time, wave, name)
+    time, wave = check_wave(time, wave, name)
     start = time[0] if after is None else after
     before, behind = wave[:-1], wave[1:]
     if direction == "rise":
@@ -156,7 +156,7 @@ def delay(time, start_wave, start_level, start_direction, end_wave, end_level, e
 
 def sample(time, wave, at, name="wave"):
     """The wave at a time inside the run, linearly interpolated."""
-    time, wave = _check_wave(time, wave, name)
+    time, wave = check_wave(time, wave, name)
     if not time[0] <= at <= time[-1]:
         raise MeasureError(f"{name}: {at:.4g} s is outside the run, {time[0]:.4g} s to {time[-1]:.4g} s")
     return float(np.interp(at, time, wave))
@@ -183,7 +183,7 @@ def mean(values, name="figure"):
 
 def energy(time, current, voltage, start, stop, name="supply"):
     """Integral of current times voltage from start to stop, the current counted positive out of the supply."""
-    time, current = _check_wave(time, current, name)
+    time, current = check_wave(time, current, name)
     voltage = np.broadcast_to(np.asarray(voltage, dtype=float), time.shape)
     if not np.all(np.isfinite(voltage)):
         raise MeasureError(f"{name}: the voltage holds a value that is not a number")

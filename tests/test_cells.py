@@ -6,9 +6,9 @@ import pytest
 
 from tallycheck import cells
 
-NAND3 = cells.Cell("tc_nand3_1", ("A", "B", "C"), {"Y": "!(A&B&C)"}, 0.05, 100)
-MAJORITY = cells.Cell("tc_maj3_1", ("A", "B", "C"), {"X": "(A&B)|(A&C)|(B&C)"}, 0.05, 100)
-XOR = cells.Cell("tc_xor2_1", ("A", "B"), {"X": "A^B"}, 0.05, 100)
+NAND3 = cells.Cell("tc_nand3_1", ("A", "B", "C"), {"Y": "!(A&B&C)"}, 0.05)
+MAJORITY = cells.Cell("tc_maj3_1", ("A", "B", "C"), {"X": "(A&B)|(A&C)|(B&C)"}, 0.05)
+XOR = cells.Cell("tc_xor2_1", ("A", "B"), {"X": "A^B"}, 0.05)
 DECODER = cells.LIBRARY_CELLS["tc_bdec3_1"]
 
 
@@ -51,7 +51,7 @@ def test_xor_arcs():
 
 
 def test_input_the_function_ignores_has_no_arc():
-    cell = cells.Cell("tc_and2b_1", ("A", "B", "C"), {"X": "A&!B"}, 0.05, 100)
+    cell = cells.Cell("tc_and2b_1", ("A", "B", "C"), {"X": "A&!B"}, 0.05)
     found = summary(cell)
     print(found)
     assert found == [("X", "A", "positive_unate", [(("B", False), ("C", False)), (("B", False), ("C", True))]),
@@ -84,21 +84,21 @@ def test_when_text():
 ])
 def test_values(function, state, value):
     inputs = tuple(pin for pin, _ in state)
-    cell = cells.Cell("tc_test_1", inputs, {"Y": function}, 0.05, 100)
+    cell = cells.Cell("tc_test_1", inputs, {"Y": function}, 0.05)
     print(f"{function} at {cells.when_text(state)}: {cell.value('Y', state)}")
     assert cell.value("Y", state) is value
 
 
 def test_function_naming_an_unknown_pin_raises():
     with pytest.raises(cells.FunctionError, match="uses C, D, not an input") as caught:
-        cells.Cell("tc_nand2_1", ("A", "B"), {"Y": "!(A&B&C&D)"}, 0.05, 100)
+        cells.Cell("tc_nand2_1", ("A", "B"), {"Y": "!(A&B&C&D)"}, 0.05)
     print(caught.value)
 
 
 @pytest.mark.parametrize("function", ["", "A&", "(A|B", "A|B)", "A B", "A+B", "!", "A&&B"])
 def test_garbled_function_raises(function):
     with pytest.raises(cells.FunctionError) as caught:
-        cells.Cell("tc_test_1", ("A", "B"), {"Y": function}, 0.05, 100)
+        cells.Cell("tc_test_1", ("A", "B"), {"Y": function}, 0.05)
     print(f"{function!r}: {caught.value}")
 
 
@@ -110,7 +110,6 @@ def test_state_without_a_pin_raises():
 
 def test_find():
     assert cells.find("tc_bdec3_1") is DECODER
-    assert cells.find("sky130_fd_sc_hd__inv_1").functions == {"Y": "!A"}
     with pytest.raises(cells.FunctionError, match="no function") as caught:
         cells.find("tc_none_1")
     print(caught.value)
@@ -120,7 +119,7 @@ def test_find():
 
 @pytest.mark.parametrize("max_load", [0.05, 0.181284, 0.0006])
 def test_load_grid(max_load):
-    cell = cells.Cell("tc_test_1", ("A",), {"Y": "!A"}, max_load, 100)
+    cell = cells.Cell("tc_test_1", ("A",), {"Y": "!A"}, max_load)
     ratios = [after / before for before, after in zip(cell.loads, cell.loads[1:])]
     print(f"max {max_load} pF: {cell.loads}, ratios {ratios[0]:.5f} to {ratios[-1]:.5f}")
     assert len(cell.loads) == 7
@@ -134,15 +133,11 @@ def test_load_grid(max_load):
 @pytest.mark.parametrize("max_load", [0.0, cells.LEAST_LOAD, 0.0004])
 def test_load_grid_without_room_raises(max_load):
     with pytest.raises((ValueError, cells.FunctionError)):
-        cell = cells.Cell("tc_test_1", ("A",), {"Y": "!A"}, max_load, 100)
+        cell = cells.Cell("tc_test_1", ("A",), {"Y": "!A"}, max_load)
         print(f"max {max_load} pF: {cell.loads}")
 
 
-def test_kit_grids_end_at_the_kit_loads():
-    for cell in cells.KIT_CELLS.values():
-        print(f"{cell.name}: {cell.loads}")
-        assert cell.loads[-1] == cell.max_load
-        assert cell.transitions == cells.TRANSITIONS
+def test_decoder_grid_is_finite():
     assert all(math.isfinite(load) for load in DECODER.loads)
 
 

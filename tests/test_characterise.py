@@ -11,6 +11,7 @@ import pytest
 
 from tallycheck import cells, characterise, measure, studies
 from tallycheck.characterise import Run
+from tallycheck.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
@@ -19,17 +20,17 @@ NETLIST = CASES / "cells.spice"
 VDD = 1.8
 CORNER = characterise.Corner("tt_025C_1v80", "tt", 25.0, VDD)
 
-INVERTER = cells.Cell("tc_inv_1", ("A",), {"Y": "!A"}, 0.05, 100)
-NAND2 = cells.Cell("tc_nand2_1", ("A", "B"), {"Y": "!(A&B)"}, 0.05, 100)
-MAJORITY = cells.Cell("tc_maj3_1", ("A", "B", "C"), {"X": "(A&B)|(A&C)|(B&C)"}, 0.05, 100)
+INVERTER = cells.Cell("tc_inv_1", ("A",), {"Y": "!A"}, 0.05)
+NAND2 = cells.Cell("tc_nand2_1", ("A", "B"), {"Y": "!(A&B)"}, 0.05)
+MAJORITY = cells.Cell("tc_maj3_1", ("A", "B", "C"), {"X": "(A&B)|(A&C)|(B&C)"}, 0.05)
 
 # The synthetic edges use a 0.1 ns ramp (0.06 ns from 20% to 80%) and a
-# 0.01 pF load, so that half = 0.1 + 1.0 + 100 ns/pF * 0.01 pF = 2.1 ns and
-# the window runs from 0.1 ns to 2.2 ns.
-SETTLE = 100 * 1e-9 / 1e-12
+# 0.01 pF load, so that the first window is 0.1 + 1.0 + 40 ns/pF * 0.01 pF =
+# 1.5 ns and the longest 5 * 1.5 = 7.5 ns. Each run stops at 2.2 ns, so that
+# the energy is taken from 0.1 ns to 2.2 ns.
 TRANSITION = 0.06e-9
 LOAD = 0.01e-12
-RUN_END = 2.4e-9
+RUN_END = 2.2e-9
 RESTING_POWER_CURRENT = (-1.0e-6, -0.5e-6)
 
 
@@ -45,13 +46,13 @@ def pulse(time, start, stop, edge=0.01e-9):
 
 
 def edge_waves(edge, outputs=("Y",), output_points=None, supply=None):
-    """One edge of an inverter-like cell: A ramps at 0.1 ns, each output follows.
+    """One edge of an inverter-like cell: A ramps at 0.1 ns, each output follows, and the run stops at 2.2 ns.
 
-    The supply and input source also draw a pulse before the window and one
-    after it, which the measurement must leave out.
+    The supply and input source also draw a pulse before the window, which
+    the measurement must leave out.
     """
-    time = np.linspace(0.0, RUN_END, 2401)
-    outside = pulse(time, 0.02e-9, 0.06e-9) + pulse(time, 2.25e-9, 2.35e-9)
+    time = np.linspace(0.0, RUN_END, 2201)
+    outside = pulse(time, 0.02e-9, 0.06e-9)
     if edge == "rise":
         related = ramp(time, [(0.1e-9, 0.0), (0.2e-9, VDD)])
         points = output_points or [(0.2e-9, VDD), (0.4e-9, 0.0)]
@@ -73,16 +74,23 @@ def edge_waves(edge, outputs=("Y",), output_points=None, supply=None):
 
 def inverter_figures(waves=None, cell=INVERTER, state=()):
     waves = waves or {edge: edge_waves(edge) for edge in characterise.EDGES}
-    return characterise.edge_figures(waves, cell, "A", Run(state, 0, 0), VDD, TRANSITION, LOAD, SETTLE)
+    return characterise.edge_figures(waves, cell, "A", Run(state, 0, 0), VDD, TRANSITION, LOAD)
 
 
 # edge measurements
 
 def test_edge_times():
-    ramp_time, half = characterise.edge_times(TRANSITION, LOAD, SETTLE)
-    print(f"ramp {ramp_time * 1e9:.3f} ns, half {half * 1e9:.3f} ns")
+    ramp_time, window, longest = characterise.edge_times(TRANSITION, LOAD)
+    print(f"ramp {ramp_time * 1e9:.3f} ns, first window {window * 1e9:.3f} ns, longest {longest * 1e9:.3f} ns")
     assert ramp_time * 1e9 == pytest.approx(0.1)
-    assert half * 1e9 == pytest.approx(2.1)
+    assert window * 1e9 == pytest.approx(1.5)
+    assert longest * 1e9 == pytest.approx(7.5)
+
+
+def test_final_state_in_pin_order():
+    state = (("A", True), ("C", False))
+    assert characterise.final_state(MAJORITY, state, "B", "rise") == (("A", True), ("B", True), ("C", False))
+    assert characterise.final_state(MAJORITY, state, "B", "fall") == (("A", True), ("B", False), ("C", False))
 
 
 def test_delay_and_slew_against_hand_values():
@@ -123,7 +131,7 @@ def test_energy_against_hand_values():
 
 
 def test_energy_takes_off_every_rising_output():
-    cell = cells.Cell("tc_inv2_1", ("A",), {"Y": "!A", "Z": "!A"}, 0.05, 100)
+    cell = cells.Cell("tc_inv2_1", ("A",), {"Y": "!A", "Z": "!A"}, 0.05)
     waves = {edge: edge_waves(edge, outputs=("Y", "Z")) for edge in characterise.EDGES}
     figures = inverter_figures(waves, cell)
 
@@ -157,7 +165,7 @@ def test_input_charge_against_hand_values():
 
 
 def test_side_state_that_blocks_the_output():
-    time = np.linspace(0.0, RUN_END, 2401)
+    time = np.linspace(0.0, RUN_END, 2201)
     waves = {}
     for edge in characterise.EDGES:
         waves[edge] = edge_waves(edge, outputs=())
@@ -171,11 +179,12 @@ def test_side_state_that_blocks_the_output():
 @pytest.mark.parametrize("moment, offset, fails", [
     ("start", 0.035, False),
     ("start", 0.037, True),
-    ("end", 0.035, False),
-    ("end", 0.037, True),
+    ("end", 0.0089, False),
+    ("end", 0.0091, True),
 ])
 def test_settled_limit(moment, offset, fails):
-    # Within 2% of 1.8 V is 0.036 V either side of the limit.
+    # Within 2% of 1.8 V at the start is 0.036 V, and within the stop's 0.5%
+    # at the end 0.009 V.
     if moment == "start":
         points = [(0.2e-9, VDD - offset), (0.4e-9, 0.0)]
     else:
@@ -233,13 +242,32 @@ def test_garbled_vector_raises(vector):
     print(caught.value)
 
 
-def test_run_too_short_for_the_window_raises():
-    waves = {edge: edge_waves(edge) for edge in characterise.EDGES}
+def cut_waves(end):
+    """The synthetic edges stretched so that they stop at end instead of 2.2 ns."""
+    waves = {}
     for edge in characterise.EDGES:
-        keep = waves[edge]["time"] < 2.1e-9
-        waves[edge] = measure.Waves(waves[edge].source, {name: wave[keep] for name, wave in waves[edge].items()})
-    with pytest.raises(measure.MeasureError, match="outside the run") as caught:
-        inverter_figures(waves)
+        original = edge_waves(edge)
+        keep = original["time"] < end
+        vectors = {name: np.append(wave[keep], np.interp(end, original["time"], wave))
+                   for name, wave in original.items()}
+        vectors["time"][-1] = end
+        waves[edge] = measure.Waves(original.source, vectors)
+    return waves
+
+
+@pytest.mark.parametrize("end, extensions", [(1.59e-9, 0), (1.61e-9, 1), (3.09e-9, 1), (3.11e-9, 2),
+                                             (7.59e-9, 4)])
+def test_extensions_count_the_windows_past_the_first(end, extensions):
+    # The windows of 1.5 ns start at 0.1 ns, so they end at 1.6, 3.1, 4.6, 6.1 and 7.6 ns.
+    figures = inverter_figures(cut_waves(end))
+    print(f"stopped at {end * 1e9:.2f} ns: {figures['rise']['extensions']} windows added")
+    assert figures["rise"]["extensions"] == figures["fall"]["extensions"] == extensions
+
+
+def test_run_that_did_not_stop_raises_with_its_levels():
+    # A run that reached the end of its fifth window, 7.6 ns, did not settle.
+    with pytest.raises(measure.MeasureError, match=r"not settled by the end of its 5 windows at 7\.6 ns: Y at 0 V") as caught:
+        inverter_figures(cut_waves(7.6e-9))
     print(caught.value)
 
 
@@ -422,63 +450,146 @@ def test_not_a_number_in_a_capacitance_run_raises():
     print(caught.value)
 
 
-# jobs
+# chunks and the plan
 
 def nand2_target():
     return characterise.Target(NAND2, NETLIST, 5.0048)
 
 
-def test_pin_jobs_put_the_capacitance_in_the_last_part(tmp_path):
-    [job] = characterise.pin_jobs(nand2_target(), CORNER, "A", tmp_path, "models.lib", "spinit")
-    print(f"A of the NAND2: one part of {len(job.part)} runs")
-    assert len(job.part) == 50
-    assert {run.state for run in job.part[:49]} == {(("B", True),)}
-    assert job.part[49] == Run((("B", False),), *characterise.CAPACITANCE_POINT)
-    assert job.folder.name == "part0"
+def test_grid_chunks_a_row_of_loads_each_then_the_capacitance():
+    [*grid, rest] = characterise.grid_chunks(CORNER, nand2_target(), "A", [(("B", True),)])
+    print(f"A of the NAND2: {len(grid)} chunks of {len(grid[0].runs)} runs, then {len(rest.runs)}")
+    assert len(grid) == 7
+    assert all(chunk.kind == "grid" and chunk.related == "A" for chunk in grid)
+    assert [[run.load for run in chunk.runs] for chunk in grid] == [list(range(7))] * 7
+    assert rest.runs == (Run((("B", False),), *characterise.CAPACITANCE_POINT),)
 
 
-@pytest.mark.parametrize("per_job, sizes", [(1, [49, 49, 49, 49 + 4]), (2, [98, 98 + 4]), (3, [147, 49 + 4]),
-                                            (4, [196 + 4])])
-def test_pin_jobs_split_single_state_pins(tmp_path, per_job, sizes):
-    cell = cells.LIBRARY_CELLS["tc_bdec3_1"]
-    target = characterise.Target(cell, NETLIST, 87.912)
-    jobs = characterise.pin_jobs(target, CORNER, "C0", tmp_path, "models.lib", "spinit", per_job)
-    print(f"C0 of the decoder, {per_job} states a job: parts of {[len(job.part) for job in jobs]} runs")
-    assert [len(job.part) for job in jobs] == sizes
-    assert [job.folder.name for job in jobs] == [f"part{number}" for number in range(len(sizes))]
-    grid_states = [run.state for job in jobs for run in job.part if (run.transition, run.load) != characterise.CAPACITANCE_POINT]
-    assert len(set(grid_states)) == 4
+def test_grid_chunks_leave_out_runs_already_done():
+    done = {Run((("B", True),), 0, load): {} for load in range(7)}
+    done[Run((("B", False),), *characterise.CAPACITANCE_POINT)] = {}
+    chunks = characterise.grid_chunks(CORNER, nand2_target(), "A", [(("B", True),)], done)
+    assert len(chunks) == 6
+    assert all(run not in done for chunk in chunks for run in chunk.runs)
 
 
-@pytest.mark.parametrize("workers, states", [(1, 4), (2, 4), (3, 2), (8, 2)])
-def test_states_per_job_follow_the_workers(workers, states):
-    assert characterise.states_per_job(workers) == states
-
-
-def test_pin_jobs_keep_a_searched_pin_whole(tmp_path):
+def test_first_chunks_search_a_pin_with_several_side_states():
     target = characterise.Target(MAJORITY, NETLIST, 1.0)
-    [job] = characterise.pin_jobs(target, CORNER, "B", tmp_path, "models.lib", "spinit")
-    print(f"B of the majority gate: one job of {job.size} runs")
-    assert job.part is None
-    assert job.size == 2 * 49
+    chunks = characterise.first_chunks(CORNER, target)
+    print([(chunk.related, chunk.kind, len(chunk.runs)) for chunk in chunks])
+    assert [(chunk.related, chunk.kind) for chunk in chunks] == [("A", "search"), ("B", "search"),
+                                                                 ("C", "search"), ("", "leakage")]
+    assert all(len(chunk.runs) == 2 for chunk in chunks[:3])
+    assert len(chunks[3].runs) == 8
 
 
-def test_pin_without_an_arc_raises(tmp_path):
-    cell = cells.Cell("tc_unused_1", ("A", "B"), {"Y": "!A"}, 0.05, 100)
+def test_pin_without_an_arc_raises():
+    cell = cells.Cell("tc_unused_1", ("A", "B"), {"Y": "!A"}, 0.05)
     with pytest.raises(characterise.CharacteriseError, match="input B has no arc") as caught:
-        characterise.pin_jobs(characterise.Target(cell, NETLIST, 1.0), CORNER, "B", tmp_path, "m", "i")
+        characterise.first_chunks(CORNER, characterise.Target(cell, NETLIST, 1.0))
     print(caught.value)
 
 
-def stand_in_ngspice(write):
-    """A stand-in for studies.run_ngspice that writes run files with the given text, or none."""
-    def run(text, folder, init, timeout):
-        folder.mkdir(parents=True, exist_ok=True)
-        for name in re.findall(r"^wrdata (\S+)", text, flags=re.M):
-            if write is not None:
-                (folder / name).write_text(write)
+def small_plan(lengths):
+    """A plan whose groups hold chunks of the given counts, in order."""
+    plan = characterise.Plan([], [])
+    for number, length in enumerate(lengths):
+        group = ("tt", f"cell{number}")
+        plan.queues[group] = [characterise.Chunk(CORNER, nand2_target(), "grid", "A", (Run((), 0, load),))
+                              for load in range(length)]
+        plan.workers[group] = 0
+        plan.chunk_seconds[group] = [0.0, 0]
+    return plan
+
+
+@pytest.mark.parametrize("lengths, first", [((3, 5), ("tt", "cell1")), ((5, 3), ("tt", "cell0"))])
+def test_new_worker_takes_the_group_with_most_chunks(lengths, first):
+    plan = small_plan(lengths)
+    chunk, number = plan.take(None)
+    print(f"groups of {lengths} chunks: the first worker goes to {first}")
+    assert plan.workers[first] == 1 and number == 1 and plan.loads == 1
+    assert len(plan.queues[first]) == max(lengths) - 1
+
+
+def test_worker_keeps_its_group_then_moves_then_stops():
+    plan = small_plan((1, 3))
+    group = ("tt", "cell0")
+    plan.workers[group] = 1
+    plan.queues[group] = plan.queues[group] * 2
+
+    # its own group first, though the other has more
+    plan.take(group)
+    assert len(plan.queues[group]) == 1 and plan.loads == 0
+    plan.take(group)
+
+    # then the other group, whose three chunks have no worker yet
+    plan.take(group)
+    assert plan.workers == {group: 0, ("tt", "cell1"): 1} and plan.loads == 1
+
+    # a second worker that has run out stops while the other group has as many workers as chunks left
+    plan.queues[("tt", "cell1")] = plan.queues[("tt", "cell1")][:1]
+    plan.workers[group] = 1
+    assert plan.take(group) is None
+    assert plan.workers[group] == 0
+
+
+@pytest.mark.parametrize("chunk_seconds, load_seconds, moves", [(10.0, 8.0, True), (1.0, 8.0, False)])
+def test_worker_moves_only_where_the_chunks_outlast_a_load(chunk_seconds, load_seconds, moves):
+    # Three chunks left and one worker there: with a second worker each does 1.5 chunks.
+    plan = small_plan((0, 3))
+    plan.workers[("tt", "cell1")] = 1
+    plan.chunk_seconds[("tt", "cell1")] = [2 * chunk_seconds, 2]
+    plan.loaded(load_seconds)
+    taken = plan.take(("tt", "cell0"))
+    print(f"chunks of {chunk_seconds} s against a load of {load_seconds} s: {'moves' if taken else 'stops'}")
+    assert (taken is not None) is moves
+    assert plan.workers[("tt", "cell1")] == 1 + moves
+
+
+def test_worker_stops_after_a_failure():
+    plan = small_plan((4,))
+    plan.failed(plan.queues[("tt", "cell0")][0], "no crossing")
+    assert plan.take(None) is None
+    assert plan.errors == ["tt_025C_1v80 tc_nand2_1 A grid: no crossing"]
+
+
+def test_search_result_puts_the_chosen_grid_first():
+    target = characterise.Target(MAJORITY, NETLIST, 1.0)
+    plan = characterise.Plan([target], [CORNER])
+    group = (CORNER.name, MAJORITY.name)
+    search, number = plan.take(None)
+    assert search.kind == "search" and plan.searching == 1
+
+    # the state with C high is the slower for every table
+    slow, fast = (("B", False), ("C", True)), (("B", True), ("C", False))
+    result = {Run(slow, *characterise.SEARCH_POINT): run_figures(("rise", 3e-11, 2e-11), ("fall", 3e-11, 2e-11),
+                                                                   pin="X"),
+              Run(fast, *characterise.SEARCH_POINT): run_figures(("rise", 1e-11, 1e-11), ("fall", 1e-11, 1e-11),
+                                                                   pin="X")}
+    plan.done(search, result)
+    print([(chunk.related, chunk.kind, chunk.runs[0].state) for chunk in plan.queues[group][:2]])
+    assert plan.searching == 0
+    assert set(plan.chosen[(*group, "A")].values()) == {slow}
+    grid = [chunk for chunk in plan.queues[group] if chunk.kind == "grid"]
+    assert len(grid) == 7 + 1
+    assert all(run.state == slow for chunk in grid[:7] for run in chunk.runs)
+    assert Run(slow, *characterise.SEARCH_POINT) not in [run for chunk in grid for run in chunk.runs]
+    assert plan.queues[group][0] is grid[0]
+
+
+class StandInSession:
+    """Writes each wrdata file of the lines it gets with the given text, or none."""
+
+    def __init__(self, folder, write):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.write = write
+
+    def run(self, lines):
+        for line in lines:
+            if line.startswith("wrdata ") and self.write is not None:
+                (self.folder / line.split()[1]).write_text(self.write)
         return ""
-    return run
 
 
 @pytest.mark.parametrize("write, message", [
@@ -486,22 +597,13 @@ def stand_in_ngspice(write):
     ("time v(a) v(y)\n0.0 0.0 1.8\n1e-10 abc 1.8\n", "not a number"),
     ("time v(a) v(y)\n0.0 0.0\n", "values for"),
 ])
-def test_missing_or_garbled_ngspice_output_raises(tmp_path, monkeypatch, write, message):
-    monkeypatch.setattr(studies, "run_ngspice", stand_in_ngspice(write))
-    job = characterise.PinJob(nand2_target(), CORNER, "A", tmp_path, "models.lib", "spinit",
-                              (Run((("B", True),), 0, 0),))
-    with pytest.raises(measure.MeasureError, match=message) as caught:
-        job()
-    print(caught.value)
-
-
-def test_timed_reports_a_measurement_error():
-    def failing():
-        raise measure.MeasureError("no crossing")
-    result, error, seconds = characterise._timed(failing)
-    print(f"failed job: {error}")
-    assert result is None and error == "no crossing" and seconds >= 0
-    assert characterise._timed(lambda: 5)[:2] == (5, None)
+def test_missing_or_garbled_ngspice_output_raises(tmp_path, write, message):
+    deck = characterise.Deck(nand2_target(), CORNER, "models.lib", "tc_nand2_1 test")
+    for chunk in (characterise.Chunk(CORNER, nand2_target(), "grid", "A", (Run((("B", True),), 0, 0),)),
+                  characterise.Chunk(CORNER, nand2_target(), "leakage", "", tuple(NAND2.states()))):
+        with pytest.raises(measure.MeasureError, match=message) as caught:
+            characterise.run_chunk(chunk, StandInSession(tmp_path, write), deck, 1)
+        print(caught.value)
 
 
 # LEF, netlists and corners
@@ -708,27 +810,39 @@ def pwl_values(line):
     return [float(word) for word in line.split("= [")[1].split("]")[0].split()]
 
 
-def test_transient_deck(tmp_path):
+def test_circuit(tmp_path):
+    lines = nand2_deck(tmp_path).circuit().splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "* tc_nand2_1 test"
+    assert lines[1:5] == [".lib models.lib tt", ".temp 25", ".param vdd=1.8", f".include {NETLIST}"]
+    assert characterise.OPTIONS in lines
+    assert "xdut a b vgnd vnb vpb vpwr y tc_nand2_1" in lines
+    assert lines[-1] == ".end"
+
+
+def test_transient_lines(tmp_path):
     deck = nand2_deck(tmp_path)
     state = (("B", True),)
     runs = [Run(state, 0, 0), Run(state, 6, 6)]
-    text = deck.transients("A", runs, SETTLE)
-    lines = text.splitlines()
-    print("\n".join(lines[:16]))
-    assert lines[0] == "* tc_nand2_1 test"
-    assert f".include {NETLIST}" in lines
-    assert "xdut a b vgnd vnb vpb vpwr y tc_nand2_1" in lines
+    lines = deck.transient_lines("A", runs, "c7_")
+    print("\n".join(lines[:24]))
     assert sum(line.startswith("tran ") for line in lines) == 2 * len(runs)
-    assert lines[-3:] == ["quit", ".endc", ".end"]
+    assert lines[0] == "delete all"
 
-    # one block for each edge of each run, ended by destroy all
-    blocks = text.split(".control\n")[1].split("destroy all\n")[:-1]
-    assert len(blocks) == 4
+    # the static current of both final states first
+    assert sum(line == "op" for line in lines) == 2
+    assert 'set s0_vpwr_low = "$&s0_vpwr_low"' in lines
+    assert f"let s1_vpb_high = i(vvpb) + {characterise.STOP_CURRENT:g}" in lines
+
+    # one block for each edge of each run, ended by destroy all and delete all
+    blocks = ("\n".join(lines) + "\n").split("destroy all\ndelete all\n")
+    assert len(blocks) == 5 and blocks[-1] == ""
+    blocks[0] = blocks[0].split("destroy all\n")[-1]
     vectors = "v(a) v(y) i(vvpwr) i(vvpb) i(vin_a)"
     for number, run in enumerate(runs):
         transition = NAND2.transitions[run.transition] * 1e-9
         load = NAND2.loads[run.load] * 1e-12
-        ramp_time, half = characterise.edge_times(transition, load, SETTLE)
+        ramp_time, window, longest = characterise.edge_times(transition, load)
         for edge, block in zip(characterise.EDGES, blocks[2 * number:2 * number + 2]):
             block_lines = block.splitlines()
             alters = {line.split()[1]: pwl_values(line) for line in block_lines if line.startswith("alter @")}
@@ -739,27 +853,52 @@ def test_transient_deck(tmp_path):
             expected = [0.0, start, first, start, first + ramp_time, end, 1.0, end]
             assert alters["@vin_a[pwl]"] == pytest.approx(expected, rel=1e-8)
             [tran] = [line.split() for line in block_lines if line.startswith("tran ")]
-            assert float(tran[2]) == pytest.approx(characterise.FIRST_EDGE + half + characterise.TAIL, rel=1e-8)
-            assert f"wrdata run{number}_{edge}.txt {vectors}" in block_lines
+            assert float(tran[2]) == pytest.approx(first + longest, rel=1e-8)
+            assert float(tran[4]) == pytest.approx(window / characterise.POINTS_PER_WINDOW, rel=1e-5)
+
+            # the stop: after the edge, Y within 0.5% of its final rail, each supply at its static current
+            [stop] = [line for line in block_lines if line.startswith("stop ")]
+            final = 0 if edge == "rise" else 1
+            rail = 0.0 if edge == "rise" else VDD
+            conditions = stop.split(" when ")[1:]
+            assert conditions[0] == f"time > {first + ramp_time:.9g}"
+            assert conditions[1:3] == [f"v(y) > {rail - 0.009:.6g}", f"v(y) < {rail + 0.009:.6g}"]
+            assert conditions[3:] == [f"i(vvpwr) > $s{final}_vpwr_low", f"i(vvpwr) < $s{final}_vpwr_high",
+                                      f"i(vvpb) > $s{final}_vpb_low", f"i(vvpb) < $s{final}_vpb_high"]
+            assert f"wrdata c7_run{number}_{edge}.txt {vectors}" in block_lines
             print(f"run {number} {edge}: tran to {float(tran[2]) * 1e9:.4f} ns")
         assert f"alter cload_y = {load:.6g}" in blocks[2 * number].splitlines()
 
 
-def test_operating_point_deck(tmp_path):
+def test_transient_lines_with_a_fixed_window_have_no_stop(tmp_path):
+    lines = nand2_deck(tmp_path).transient_lines("A", [Run((("B", True),), 2, 3)], fixed=lambda ramp, load: 2e-9)
+    assert not any(line.startswith("stop ") for line in lines)
+    assert [float(line.split()[2]) for line in lines if line.startswith("tran ")] == [2.1e-9] * 2
+
+
+def test_probe_lines(tmp_path):
+    lines = nand2_deck(tmp_path).probe_lines("A", [Run((("B", True),), 0, 0)], 3e-9, "p_")
+    print("\n".join(lines))
+    assert lines[0] == "delete all"
+    assert not any(line.startswith("stop ") for line in lines)
+    [tran] = [line.split() for line in lines if line.startswith("tran ")]
+    assert float(tran[2]) == pytest.approx(characterise.FIRST_EDGE + 0.01e-9 / 0.6 + 3e-9, rel=1e-8)
+    assert "wrdata p_probe0.txt v(a) v(y)" in lines
+
+
+def test_operating_point_lines(tmp_path):
     deck = nand2_deck(tmp_path)
     states = list(NAND2.states())
-    text = deck.operating_points(states)
-    lines = text.splitlines()
-    [option] = [line for line in lines if "gmin" in line]
-    print(option)
-    assert float(re.search(r"gmin=(\S+)", option)[1]) == characterise.LEAKAGE_GMIN
-    assert characterise.OPTIONS not in lines
+    lines = deck.operating_point_lines(states, "c3_")
+    assert lines[:2] == ["delete all", f"option gmin={characterise.LEAKAGE_GMIN:g}"]
+    assert lines[-1] == f"option gmin={characterise.TRANSIENT_GMIN:g}"
+    assert f"gmin={characterise.TRANSIENT_GMIN:g}" in characterise.OPTIONS
     assert sum(line == "op" for line in lines) == len(states)
     for number in range(len(states)):
-        assert any(line.startswith(f"wrdata state{number}.txt ") for line in lines)
+        assert any(line.startswith(f"wrdata c3_state{number}.txt ") for line in lines)
 
     # the last state holds A and B high
-    last = text.split("destroy all\n")[-2].splitlines()
+    last = "\n".join(lines).split("destroy all\n")[-2].splitlines()
     assert [pwl_values(line) for line in last if line.startswith("alter @")] == [[0.0, VDD, 1.0, VDD]] * 2
 
 
@@ -803,29 +942,34 @@ def test_check_levels_more_rows_or_no_vector_raises():
                     reason="ngspice is not on PATH or PDK_ROOT is not set, so the kit inverter cannot be run")
 def test_kit_inverter_in_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("TALLYCHECK_ROOT", str(ROOT))
-    target = characterise.kit_target("sky130_fd_sc_hd__inv_1")
+    cell = characterise.kit_target("sky130_fd_sc_hd__inv_1").cell
+    target = characterise.Target(cell, studies.kit_path(studies.KIT_CELLS, "kit cell netlists"), 1.0)
     [corner] = [corner for corner in characterise.corners(characterise.KIT_REFERENCE) if corner.process == "tt"]
     models = studies.kit_path(characterise.MODELS, "model library")
     init = studies.kit_path(characterise.KIT_INIT, "ngspice start-up file")
     small, large = Run((), 2, 1), Run((), 2, 4)
-    job = characterise.PinJob(target, corner, "A", tmp_path, models, init, part=(small, large))
+    deck = characterise.Deck(target, corner, models, "kit inverter test")
+    chunk = characterise.Chunk(corner, target, "grid", "A", (small, large))
 
-    # run both grid points in one deck
+    # run both grid points in one session, then the leakage
     start = clock.monotonic()
-    outcome = job()
-    print(f"{target.cell.name} at {corner.name}: {clock.monotonic() - start:.1f} s, area {target.area} um2")
-    results = outcome["results"]
-    assert outcome["chosen"] == {} and set(results) == {small, large}
+    with Session(deck.circuit(), tmp_path / "session", init, 600) as session:
+        results = characterise.run_chunk(chunk, session, deck, 1)
+        leakage = characterise.run_chunk(characterise.Chunk(corner, target, "leakage", "", tuple(cell.states())),
+                                         session, deck, 2)
+    print(f"{cell.name} at {corner.name}: {clock.monotonic() - start:.1f} s, leakage {leakage}")
+    assert set(results) == {small, large}
     delays = {}
     for run in (small, large):
         fall = results[run]["rise"]["outputs"]["Y"]
         rise = results[run]["fall"]["outputs"]["Y"]
         assert fall[0] == "fall" and rise[0] == "rise"
         delays[run] = (rise[1], fall[1])
-        print(f"load {target.cell.loads[run.load]} pF: rise {rise[1] * 1e12:.2f} ps, fall {fall[1] * 1e12:.2f} ps, "
+        print(f"load {cell.loads[run.load]} pF: rise {rise[1] * 1e12:.2f} ps, fall {fall[1] * 1e12:.2f} ps, "
               f"slews {rise[2] * 1e12:.2f} ps and {fall[2] * 1e12:.2f} ps, "
               f"charge {results[run]['rise']['charge'] * 1e15:.3f} fC")
         assert all(0 < delay < 1e-9 for delay in delays[run])
         assert rise[2] > 0 and fall[2] > 0
     assert delays[large][0] > delays[small][0]
     assert delays[large][1] > delays[small][1]
+    assert 0 < leakage["default"] < 1.0

@@ -8,7 +8,7 @@ import pytest
 from tallycheck import cells, liberty, libread
 
 CORNER = {"name": "tt_025C_1v80", "temp": 25.0, "vdd": 1.8}
-NAND2 = cells.Cell("tc_nand2_1", ("A", "B"), {"Y": "!(A&B)"}, 0.05, 100)
+NAND2 = cells.Cell("tc_nand2_1", ("A", "B"), {"Y": "!(A&B)"}, 0.05)
 
 
 def grid(base, step_row, step_column):

@@ -29,13 +29,17 @@ Sign-off simulates netlists with wiring capacitance only. To extract with wire r
 
     python3 -m tallycheck extract --parasitics rc
 
-Characterise every listed cell at the two locked corners into build/lib/tallycheck__tt_025C_1v80.lib and build/lib/tallycheck__ss_100C_1v60.lib, write the Verilog models with delays from the tt library into build/verilog/, and run the characteriser on four kit cells against the kit's Liberty (doc/characterisation.rst):
+Characterise every listed cell at the two locked corners into build/lib/tallycheck__tt_025C_1v80.lib and build/lib/tallycheck__ss_100C_1v60.lib, write the Verilog models with delays from the tt library into build/verilog/, and run the characteriser on the kit cells of signoff/kit_reference.toml, from the kit's own layouts as sign-off extracts them, against the kit's Liberty (doc/characterisation.rst):
 
     make characterise
     make models
     make kit-reference
 
 lib/ and verilog/ hold committed copies of these generated files, and sign-off compares them with the rebuilt ones.
+
+Measure the characteriser's CPU-seconds a transient and its largest difference from a finer run, on the C and RC netlists of tc_bdec3_1 (it needs both extractions above, and takes several minutes):
+
+    make benchmark
 
 Place and route tc_link_check with every listed cell into build/block/ (doc/block.rst). The step runs the flow on a copy of the sky130hs platform that it makes in build/block/platform/, checks that the routing lies on the kit's layers, and reports the timing and antennas at both corners:
 
