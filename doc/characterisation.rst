@@ -40,7 +40,7 @@ Each edge is a transient of its own that starts from an operating point with the
 
 A held output counts because a held line dips while a C input of the decoder changes, and the currents count because internal nodes can still switch after the outputs have settled, which would cut the energy short. The stop is issued before every transient and deleted after it, so a ``reset`` (which drops it in ngspice 45) or an operating point in between cannot lose it or trip over it.
 
-The first window of a run is the ramp plus 1 ns plus 40 ns/pF of load. A run that has not stopped within it runs on for up to four more windows, and one that has still not stopped fails with the cell, pin, edge, side state, grid point and the level of every output and supply current at its end. The step counts the windows that each run added. No window is set for each cell, because the stop ends every run once it has settled.
+The first window of a run is the ramp plus 1 ns plus 40 ns/pF of load. A run that has not stopped within it runs on for up to four more windows, and one that has still not stopped fails with the cell, pin, edge, side state, grid point and the level of every output and supply current at its end. The step prints how many transients needed more than their first window, and the most windows that any took. No window is set for each cell, because the stop ends every run once it has settled.
 
 Every output must also lie within 2% of its rail at the start of the edge. The transient uses trapezoidal integration, damped slightly (xmu = 0.49), with a truncation tolerance of 0.15 and a largest step of 1/40 of the first window. Undamped, the trapezoidal rule rings in the currents of the supply capacitances of a C-only netlist by about 1 uA, so the current condition of the stop never held. Sign-off's own runs use Gear integration, and the tables agree with them (below).
 
@@ -67,7 +67,7 @@ Sessions
 
 Loading the sky130 models takes about 8 s of CPU in each ngspice process, so each worker keeps one ngspice process in pipe mode (``ngspice -p``) for one cell at one corner, and sends it chunks of runs. A chunk holds one side state of one pin at one input transition over every load (14 transients), the capacitance runs of a pin, a side-state search, or the leakage states. The workers are threads, one for each core present, each with one ngspice process that runs on one thread, in folders under build/characterise/workerN/CORNER_CELL.
 
-A worker keeps its cell and corner while they have chunks left. It then moves to the cell and corner with the most chunks beyond the workers already on it, which costs one more model load, and it stops once every cell and corner left has at least as many workers as chunks. A pin whose arcs have several side states runs its search first, and the grid of the states that it chose goes to the front of its cell's chunks. A failed chunk stops every worker at its next chunk, and the step reports every failure with the folder of its files. The files of a chunk that was measured are deleted.
+A worker keeps its cell and corner while they have chunks left. It then moves to the cell and corner with the most chunks beyond the workers already on it, which costs one more model load. It does not move where those chunks, shared with one more worker, would take less time than a model load by the times measured so far, and it stops when there is nowhere left to move. A pin whose arcs have several side states runs its search first, and the grid of the states that it chose goes to the front of its cell's chunks. A failed chunk stops every worker at its next chunk, and the step reports every failure with the folder of its files. The files of a chunk that was measured are deleted.
 
 The step prints the transients, model loads and CPU-seconds of ngspice when it ends. Every transient starts from an operating point, so the same netlist gives the same tables however the chunks fall to the workers.
 
@@ -105,7 +105,7 @@ The step prints the transients, model loads and CPU-seconds of ngspice when it e
      - 229 s
      - 134 s
 
-On the landed commit before this characteriser, the first two runs took 249 s (26.5 min of CPU) and 543 s (17.8 min of CPU), with a fixed window for every run, Gear integration and one ngspice process for every job. The libraries written with two and with eight workers are identical. The kit reference is bound by its model loads, because each of its sixteen cells and corners needs one and its transients take about 0.014 CPU-s each. The CI log prints the time of the characterise and kit-reference stages on its own machine.
+On the landed commit before this characteriser, the first two runs took 249 s (26.5 min of CPU) and 543 s (17.8 min of CPU), with a fixed window for every run, Gear integration and one ngspice process for every job. The libraries written with two and with eight workers are identical. The kit reference is bound by its model loads, because each of its sixteen cells and corners needs one and its transients take about 0.014 CPU-s each. The CI log prints the time of the characterise and kit-reference stages on its own machine. In the clean-clone .ci/run of this characteriser on the development machine they took 79 s and 59 s, the latter with the kit's extraction and sign-off's run of the reference.
 
 The benchmark
 -------------
@@ -297,7 +297,7 @@ On the RC netlist a transient still takes 0.38 CPU-s, against the 0.2 that the b
 Agreement with sign-off
 -----------------------
 
-Sign-off's arcs check simulates the tables again at chosen grid points with its own benches and Gear integration. In the run of ``signoff run signoff/tallycheck.toml`` at the end of the clean-clone .ci/run of this characteriser, on the libraries that ``make characterise`` wrote, it checked {ARCS_ITEMS} delays and slews of tc_bdec3_1 and tc_and2b_1 at both corners. Every one lay within 0.6 ps or 0.5% of its runs: the largest share was {ARCS_SHARE}, and the largest difference {ARCS_PS}. The energies of the library were {ENERGY} below sign-off's, which takes the supplies over a window of its own, against a bar of a factor of 1.35. The pin capacitances lay within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
+Sign-off's arcs check simulates the tables again at chosen grid points with its own benches and Gear integration. In the run of ``signoff run signoff/tallycheck.toml`` at the end of the clean-clone .ci/run of this characteriser, on the libraries that ``make characterise`` wrote, it checked 344 delays and slews of tc_bdec3_1 and tc_and2b_1 at both corners. Every one lay within 0.6 ps or 0.5% of its runs: the largest share was 0.51% (a slew of 25.66 ps against 25.53 ps), and the largest difference 1.0 ps (a slew of 740.3 ps against 739.3 ps, 0.14%). The energies of the library were 0.4 to 5.1% below sign-off's, which takes the supplies over a window of its own, against a bar of a factor of 1.35. The pin capacitances lay within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
 
 The kit reference
 -----------------
@@ -306,6 +306,116 @@ signoff/kit_reference.toml is a configuration of kind models that names eight sk
 
 The characteriser reads each kit cell's inputs, output functions and largest load (max_capacitance) from the kit's tt_025C_1v80 Liberty and its area from the kit's LEF, so the configuration alone names the reference cells. It refuses a kind that it does not measure, and names the kind: a flip-flop, latch or other cell with a state, a three-state output, a cell with no input (a tie cell), or supply pins other than VPWR, VGND, VPB and VNB.
 
-{KIT_TABLE}
+.. list-table:: Median error of delays and slews against the kit's Liberty by cell and output edge, and the median ratio of the delays to the kit's, from ``make kit-reference`` in the clean-clone .ci/run
+   :header-rows: 1
+
+   * - Cell
+     - Output edge
+     - tt_025C_1v80 error
+     - tt_025C_1v80 delay ratio
+     - ss_100C_1v60 error
+     - ss_100C_1v60 delay ratio
+   * - a21oi_1
+     - fall
+     - 2.8%
+     - 1.01
+     - 19.1%
+     - 0.80
+   * - a21oi_1
+     - rise
+     - 7.9%
+     - 1.08
+     - 3.9%
+     - 0.98
+   * - and2b_1
+     - fall
+     - 2.6%
+     - 0.99
+     - 20.6%
+     - 0.80
+   * - and2b_1
+     - rise
+     - 14.9%
+     - 1.11
+     - 3.0%
+     - 0.97
+   * - inv_1
+     - fall
+     - 3.7%
+     - 0.96
+     - 20.8%
+     - 0.79
+   * - inv_1
+     - rise
+     - 24.7%
+     - 1.26
+     - 18.1%
+     - 1.19
+   * - maj3_1
+     - fall
+     - 4.1%
+     - 1.03
+     - 15.2%
+     - 0.85
+   * - maj3_1
+     - rise
+     - 9.7%
+     - 1.05
+     - 5.6%
+     - 0.93
+   * - nand3_1
+     - fall
+     - 9.1%
+     - 1.08
+     - 20.3%
+     - 0.79
+   * - nand3_1
+     - rise
+     - 9.3%
+     - 1.10
+     - 3.1%
+     - 1.01
+   * - nor3_1
+     - fall
+     - 2.0%
+     - 1.00
+     - 16.0%
+     - 0.82
+   * - nor3_1
+     - rise
+     - 17.1%
+     - 1.16
+     - 2.0%
+     - 1.03
+   * - o21ai_1
+     - fall
+     - 3.9%
+     - 0.98
+     - 21.6%
+     - 0.77
+   * - o21ai_1
+     - rise
+     - 15.0%
+     - 1.15
+     - 3.1%
+     - 1.02
+   * - xor2_1
+     - fall
+     - 6.1%
+     - 1.06
+     - 11.9%
+     - 0.90
+   * - xor2_1
+     - rise
+     - 10.6%
+     - 1.08
+     - 1.6%
+     - 0.98
+   * - all
+     - both
+     - 7.2% of 3920 entries
+     -
+     - 7.9% of 3920 entries
+     -
 
 The tables made here are faster than the kit's where an nfet pulls the output down at ss_100C_1v60, by about 20% in every cell, while the rising edges agree within a few percent. The output rise of inv_1 is the furthest at both corners. Sign-off's arcs check runs the same netlists with the same models and agreed with these tables at every point it checked, so the difference lies between the device models on this machine and those behind the kit's Liberty, not in the measurement. The per-entry figures are in build/signoff/kit_reference/models/reference.CORNER.csv after a run.

@@ -652,6 +652,8 @@ class Plan:
         self.transients = 0
         self.loads = 0
         self.count = 0
+        self.extended = 0
+        self.most_extensions = 0
         self.chunk_seconds = {group: [0.0, 0] for group in self.queues}
         self.load_seconds = [0.0, 0]
         self.lock = threading.Condition()
@@ -707,6 +709,9 @@ class Plan:
             else:
                 self.results.setdefault(key, {}).update(result)
                 self.transients += 2 * len(chunk.runs)
+                added = [figures[edge]["extensions"] for figures in result.values() for edge in EDGES]
+                self.extended += sum(1 for count in added if count)
+                self.most_extensions = max([self.most_extensions] + added)
             if chunk.kind == "search":
                 self.searching -= 1
                 try:
@@ -851,6 +856,8 @@ def characterise(targets, corner_list, folder, library_folder, library_prefix, w
     seconds = child_seconds() - before
     print(f"characterise: {plan.transients} transients, {plan.loads} model loads, {seconds:.0f} CPU-s in ngspice, "
           f"{clock.monotonic() - start:.0f} s", flush=True)
+    print(f"characterise: {plan.extended} transients needed more than their first window, and none more than "
+          f"{1 + plan.most_extensions}", flush=True)
 
     # write one library for each corner
     written = []

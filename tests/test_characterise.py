@@ -304,8 +304,10 @@ def test_slowest_of_nothing_or_not_a_number_raises(values):
 
 def run_figures(rise, fall, pin="Y", charges=(1e-15, -1e-15), energies=(1e-15, 2e-15)):
     """One run's figures: rise is (direction, delay, slew) of the output on the related pin's rise."""
-    return {"rise": {"outputs": {pin: rise} if rise else {}, "energy": energies[0], "charge": charges[0]},
-            "fall": {"outputs": {pin: fall} if fall else {}, "energy": energies[1], "charge": charges[1]}}
+    return {"rise": {"outputs": {pin: rise} if rise else {}, "energy": energies[0], "charge": charges[0],
+                     "extensions": 0},
+            "fall": {"outputs": {pin: fall} if fall else {}, "energy": energies[1], "charge": charges[1],
+                     "extensions": 1}}
 
 
 def majority_results(slow, fast):
@@ -569,6 +571,7 @@ def test_search_result_puts_the_chosen_grid_first():
     plan.done(search, result)
     print([(chunk.related, chunk.kind, chunk.runs[0].state) for chunk in plan.queues[group][:2]])
     assert plan.searching == 0
+    assert (plan.extended, plan.most_extensions, plan.transients) == (2, 1, 4)
     assert set(plan.chosen[(*group, "A")].values()) == {slow}
     grid = [chunk for chunk in plan.queues[group] if chunk.kind == "grid"]
     assert len(grid) == 7 + 1
