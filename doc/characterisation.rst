@@ -42,7 +42,7 @@ A held output counts because a held line dips while a C input of the decoder cha
 
 The first window of a run is the ramp plus 1 ns plus 40 ns/pF of load. A run that has not stopped within it runs on for up to four more windows, and one that has still not stopped fails with the cell, pin, edge, side state, grid point and the level of every output and supply current at its end. The step prints how many transients needed more than their first window, and the most windows that any took. No window is set for each cell, because the stop ends every run once it has settled.
 
-Every output must also lie within 2% of its rail at the start of the edge. The transient uses trapezoidal integration, damped slightly (xmu = 0.49), with a truncation tolerance of 0.15 and a largest step of 1/40 of the first window. Undamped, the trapezoidal rule rings in the currents of the supply capacitances of a C-only netlist by about 1 uA, so the current condition of the stop never held. Sign-off's own runs use Gear integration, and the tables agree with them (below).
+Every output must also lie within 2% of its rail at the start of the edge. The transient uses trapezoidal integration, damped slightly (xmu = 0.49), with a truncation tolerance of 0.15 and a largest step of 1/40 of the first window. Undamped, the trapezoidal rule rings in the currents of the supply capacitances of a C-only netlist by about 1 uA, so the current condition of the stop never held (1.27 uA in VPB at the end of the fifth window, in a run of pin C0 of tc_bdec3_1 at tt_025C_1v80 with ``method=trap``, made while the stop was written and not kept). Sign-off's own runs use Gear integration, and the tables agree with them (below).
 
 Runs whose outcome is not known beforehand, such as the probes of a pulse-width search, keep a fixed window and no stop, because a stop that waits for a rail never fires on a probe that does not toggle. Such a probe reads as not switched, which is a result and not a failure. Garbled or missing output of a probe still fails.
 
@@ -105,7 +105,7 @@ The step prints the transients, model loads and CPU-seconds of ngspice when it e
      - 229 s
      - 134 s
 
-On the landed commit before this characteriser, the first two runs took 249 s (26.5 min of CPU) and 543 s (17.8 min of CPU), with a fixed window for every run, Gear integration and one ngspice process for every job. The libraries written with two and with eight workers are identical. The kit reference is bound by its model loads, because each of its sixteen cells and corners needs one and its transients take about 0.014 CPU-s each. The CI log prints the time of the characterise and kit-reference stages on its own machine. In the clean-clone .ci/run of this characteriser on the development machine they took 79 s and 59 s, the latter with the kit's extraction and sign-off's run of the reference.
+On the landed commit before this characteriser, the first two runs took 249 s (26.5 min of CPU) and 543 s (17.8 min of CPU), with a fixed window for every run, Gear integration and one ngspice process for every job. The libraries written with two and with eight workers are identical. The kit reference is bound by its model loads, because each of its sixteen cells and corners needs one and its transients take about 0.014 CPU-s each. The CI log prints the time of the characterise and kit-reference stages on its own machine. In the clean-clone .ci/run of commit 05b770f on the development machine they took 79 s and 59 s, the latter with the kit's extraction and sign-off's run of the reference.
 
 The benchmark
 -------------
@@ -131,7 +131,7 @@ The benchmark
      - Gear, reltol 1e-4, chgtol 1e-17, ten times the points a window
      - the stop
 
-Each setting runs in a session of its own, and its CPU time is that of its ngspice process less that of a session which only loads the models and the circuit. CPU time varies by up to a factor of 2 between runs of the same deck on this shared machine, so every setting runs three times and the least time counts. The time points a transient do not vary, and they are given beside it. The table gives the largest difference of every delay, slew and energy from the reference, and whether every delay and slew lies within 0.6 ps or 0.5% of the landed setting, whose integration is sign-off's.
+Each setting runs in a session of its own, and its CPU time is that of its ngspice process less that of a session which only loads the models and the circuit. CPU time varied by up to a factor of 2 between the benchmark runs made for this page, on the same decks on this shared machine, so every setting runs three times and the least time counts. The time points a transient do not vary, and they are given beside it. The table gives the largest difference of every delay, slew and energy from the reference, and whether every delay and slew lies within 0.6 ps or 0.5% of the landed setting, whose integration is sign-off's.
 
 .. list-table:: ``python3 -m tallycheck benchmark --workers 4 --repeats 3`` on the development machine, after ``make characterise`` and ``python3 -m tallycheck extract --parasitics rc``
    :header-rows: 1
@@ -297,7 +297,7 @@ On the RC netlist a transient still takes 0.38 CPU-s, against the 0.2 that the b
 Agreement with sign-off
 -----------------------
 
-Sign-off's arcs check simulates the tables again at chosen grid points with its own benches and Gear integration. In the run of ``signoff run signoff/tallycheck.toml`` at the end of the clean-clone .ci/run of this characteriser, on the libraries that ``make characterise`` wrote, it checked 344 delays and slews of tc_bdec3_1 and tc_and2b_1 at both corners. Every one lay within 0.6 ps or 0.5% of its runs: the largest share was 0.51% (a slew of 25.66 ps against 25.53 ps), and the largest difference 1.0 ps (a slew of 740.3 ps against 739.3 ps, 0.14%). The energies of the library were 0.4 to 5.1% below sign-off's, which takes the supplies over a window of its own, against a bar of a factor of 1.35. The pin capacitances lay within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
+Sign-off's arcs check simulates the tables again at chosen grid points with its own benches and Gear integration. In the run of ``signoff run signoff/tallycheck.toml`` at the end of the clean-clone .ci/run of commit 05b770f, on the libraries that ``make characterise`` wrote, it checked 344 delays and slews of tc_bdec3_1 and tc_and2b_1 at both corners. Every one lay within 0.6 ps or 0.5% of its runs: the largest share was 0.51% (a slew of 25.66 ps against 25.53 ps), and the largest difference 1.0 ps (a slew of 740.3 ps against 739.3 ps, 0.14%). The energies of the library were 0.4 to 5.1% below sign-off's, which takes the supplies over a window of its own, against a bar of a factor of 1.35. The pin capacitances lay within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
 
 The kit reference
 -----------------
@@ -306,7 +306,7 @@ signoff/kit_reference.toml is a configuration of kind models that names eight sk
 
 The characteriser reads each kit cell's inputs, output functions and largest load (max_capacitance) from the kit's tt_025C_1v80 Liberty and its area from the kit's LEF, so the configuration alone names the reference cells. It refuses a kind that it does not measure, and names the kind: a flip-flop, latch or other cell with a state, a three-state output, a cell with no input (a tie cell), or supply pins other than VPWR, VGND, VPB and VNB.
 
-.. list-table:: Median error of delays and slews against the kit's Liberty by cell and output edge, and the median ratio of the delays to the kit's, from ``make kit-reference`` in the clean-clone .ci/run
+.. list-table:: Median error of delays and slews against the kit's Liberty by cell and output edge, and the median ratio of the delays to the kit's, from ``make kit-reference`` in the clean-clone .ci/run of commit 05b770f
    :header-rows: 1
 
    * - Cell
@@ -418,4 +418,4 @@ The characteriser reads each kit cell's inputs, output functions and largest loa
      - 7.9% of 3920 entries
      -
 
-The tables made here are faster than the kit's where an nfet pulls the output down at ss_100C_1v60, by about 20% in every cell, while the rising edges agree within a few percent. The output rise of inv_1 is the furthest at both corners. Sign-off's arcs check runs the same netlists with the same models and agreed with these tables at every point it checked, so the difference lies between the device models on this machine and those behind the kit's Liberty, not in the measurement. The per-entry figures are in build/signoff/kit_reference/models/reference.CORNER.csv after a run.
+At ss_100C_1v60 the falling delays made here are 10 to 23% faster than the kit's in every cell (median ratio 0.77 to 0.90), while the rising edges lie within 6% except for inv_1 (18%). At tt_025C_1v80 the falling edges lie within 10%, and the rising delays are 5 to 26% slower than the kit's, inv_1 the furthest. Sign-off's arcs check runs the same netlists with the same models and passed at every point it checked (within its 5% or 2 ps, at grid points and between them), so the difference lies between the device models on this machine and those behind the kit's Liberty, not in the measurement. The per-entry figures are in build/signoff/kit_reference/models/reference.CORNER.csv after a run.

@@ -9,7 +9,6 @@ is repeated and the least time is taken, and the time points a transient,
 which do not vary, are given beside it.
 """
 
-import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -52,11 +51,6 @@ WITHIN_SHARE = 0.005
 TIMEOUT = 3600
 
 
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def target(netlist):
     cell = characterise.cells.LIBRARY_CELLS[CELL]
     area = characterise.lef_area(config.root() / "lef" / f"{CELL}.lef", CELL)
@@ -64,7 +58,8 @@ def target(netlist):
 
 
 def grid_runs(cell):
-    [state] = characterise._unique(arc.side_states[0] for arc in cell.arcs() if arc.related_pin == PIN)[:1]
+    """The grid in the side state of the first arc from PIN."""
+    state = next(arc.side_states[0] for arc in cell.arcs() if arc.related_pin == PIN)
     return tuple(Run(state, transition, load) for transition in range(len(cell.transitions))
                  for load in range(len(cell.loads)))
 
@@ -85,15 +80,15 @@ def measured_run(netlist, corner, setting, folder):
     circuit = deck.circuit(setting.options)
 
     # the models and circuit alone, then the runs
-    start = child_seconds()
+    start = characterise.child_seconds()
     Session(circuit, Path(folder) / "load", init, TIMEOUT).close()
-    load = child_seconds() - start
+    load = characterise.child_seconds() - start
     runs = grid_runs(cell_target.cell)
     chunk = characterise.Chunk(corner, cell_target, "grid", PIN, runs)
-    start = child_seconds()
+    start = characterise.child_seconds()
     with Session(circuit, Path(folder) / "runs", init, TIMEOUT) as session:
         results = characterise.run_chunk(chunk, session, deck, 1, points=setting.points, fixed=setting.fixed)
-    total = child_seconds() - start
+    total = characterise.child_seconds() - start
     return {"load": load, "total": total, "transients": 2 * len(runs), "results": results}
 
 

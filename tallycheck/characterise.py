@@ -342,7 +342,7 @@ class Deck:
         for number, run in enumerate(runs):
             transition = self.cell.transitions[run.transition] * 1e-9
             load = self.cell.loads[run.load] * 1e-12
-            ramp = transition / (SLEW_HIGH - SLEW_LOW)
+            ramp = edge_times(transition, load)[0]
             levels = dict(run.state)
             for pin in self.cell.functions:
                 lines.append(f"alter cload_{pin.lower()} = {load:.6g}")

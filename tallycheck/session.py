@@ -8,7 +8,7 @@ import threading
 import time as clock
 from pathlib import Path
 
-from tallycheck import measure
+from tallycheck import measure, studies
 
 MARKER = "TALLYCHECK_DONE"
 
@@ -31,13 +31,9 @@ class Session:
         self.folder = Path(folder)
         self.timeout = timeout
         self.count = 0
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
-        shutil.copy(init, self.folder / ".spiceinit")
+        environment = studies.fresh_folder(self.folder, init)
         (self.folder / "circuit.sp").write_text(circuit)
         self.log = open(self.folder / "run.log", "w")
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
         self.process = subprocess.Popen(
             ["ngspice", "-p"], cwd=self.folder, env=environment, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)

@@ -98,20 +98,26 @@ def compose_deck(deck, models, process, temp, vdd, includes):
     return "\n".join(header + lines[1:]) + "\n"
 
 
-def run_ngspice(text, folder, init, timeout):
-    """Run a deck in a fresh folder with the kit's ngspice start-up settings. Returns the log's text."""
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice is not on PATH")
+def fresh_folder(folder, init):
+    """Empty the run folder, give it the kit's start-up file, and return the environment that makes ngspice read it."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(init, folder / ".spiceinit")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
+def run_ngspice(text, folder, init, timeout):
+    """Run a deck in a fresh folder with the kit's ngspice start-up settings. Returns the log's text."""
+    if shutil.which("ngspice") is None:
+        raise StudyError("ngspice is not on PATH")
+    environment = fresh_folder(folder, init)
     deck = folder / "deck.sp"
     deck.write_text(text)
     log = folder / "run.log"
 
     # run it
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(log, "w") as handle:
         try:
             result = subprocess.run(
