@@ -143,7 +143,10 @@ proc tc::supply_ports {first_index} {
 }
 
 # Gate rows: columns of poly shared by an nfet row and a pfet strip, with
-# poly pads in one row between them. Heights in um.
+# poly pads in one row between them. Heights in um. A pfet contact beside an
+# li stub up to track D starts at strap_contact, so that its li is 0.17 above
+# the stub's, and a VGND contact of a stack ends at ground_top, so that its li
+# is 0.17 below the pad row's.
 namespace eval tc {
     variable row
     array set row {
@@ -159,8 +162,8 @@ namespace eval tc {
         short_bottom   2.31
         short_top      2.73
         high_contact   2.37
-        spine_bottom   3.075
-        spine_top      3.225
+        strap_contact  2.74
+        ground_top     1.13
         riser_top      2.90
         pin_stub       0.70
     }
@@ -173,6 +176,7 @@ namespace eval tc {
         M  1.665
         U  2.035
         D  2.405
+        X  2.775
     }
     # centre distances, um
     variable pitch
@@ -185,6 +189,7 @@ namespace eval tc {
         break        0.56
         edge         0.28
         extension    0.325
+        strap_offset 0.125
     }
 }
 
@@ -317,8 +322,10 @@ proc tc::row_pdiff_span {kind} {
 }
 
 # Pfet diffusion, contacts and their li along the placed row. Contacts next
-# to a padded column start high, clear of the pad and the stubs.
-proc tc::row_draw_pstrip {placed padded_fingers} {
+# to a padded column start high, clear of the pad and the stubs, and the
+# contacts at the x of strap_contacts start higher still, clear of an li
+# stub beside them that reaches track D.
+proc tc::row_draw_pstrip {placed strap_contacts} {
     variable row
     variable pitch
     set count [llength $placed]
@@ -356,7 +363,7 @@ proc tc::row_draw_pstrip {placed padded_fingers} {
         }
         set bottom 0
         set top 10
-        set high 0
+        set y1 0
         foreach side {-1 1} {
             set neighbour [lindex $placed [expr {$i + $side}]]
             if {$neighbour eq "" || ![tc::row_is_column [lindex $neighbour 0]]} {
@@ -365,14 +372,14 @@ proc tc::row_draw_pstrip {placed padded_fingers} {
             lassign [tc::row_pdiff_span [lindex $neighbour 0]] span_bottom span_top
             set bottom [expr {max($bottom, $span_bottom)}]
             set top [expr {min($top, $span_top)}]
-            if {[tc::row_is_padded [lindex $neighbour 0]] || [lindex $neighbour 2] in $padded_fingers} {
-                set high 1
+            if {[tc::row_is_padded [lindex $neighbour 0]]} {
+                set y1 [expr {max($y1, $row(high_contact))}]
             }
         }
-        set y1 [expr {$bottom + 0.06}]
-        if {$high} {
-            set y1 [expr {max($y1, $row(high_contact))}]
+        if {$x in $strap_contacts} {
+            set y1 $row(strap_contact)
         }
+        set y1 [expr {max($y1, $bottom + 0.06)}]
         set y2 [expr {$top - 0.06}]
         tc::diff_contact pdc $x $y1 $y2
         lappend contacts [list $kind $net $x $y1 $y2]
@@ -386,6 +393,21 @@ proc tc::row_pad {x} {
     tc::paint_box poly [expr {$x - 0.135}] [expr {$row(pad_y) - 0.165}] [expr {$x + 0.135}] [expr {$row(pad_y) + 0.165}]
     tc::paint_box pc [expr {$x - 0.085}] [expr {$row(pad_y) - 0.085}] [expr {$x + 0.085}] [expr {$row(pad_y) + 0.085}]
     tc::paint_box locali [expr {$x - 0.085}] $row(pad_li_bottom) [expr {$x + 0.085}] $row(pad_li_top)
+}
+
+# Draw a poly contact in the pad row beside a column, its li reaching up to
+# a met1 strap on track D. The contact sits strap_offset to the given side,
+# so that its li keeps the li spacing from the contact on the other side.
+proc tc::row_strap_tap {x side} {
+    variable row
+    variable pitch
+    variable track
+    set cx [expr {$x + $side * $pitch(strap_offset)}]
+    tc::paint_box poly [expr {min($x, $cx) - 0.135}] [expr {$row(pad_y) - 0.165}] \
+        [expr {max($x, $cx) + 0.135}] [expr {$row(pad_y) + 0.165}]
+    tc::paint_box pc [expr {$cx - 0.085}] [expr {$row(pad_y) - 0.085}] [expr {$cx + 0.085}] [expr {$row(pad_y) + 0.085}]
+    tc::paint_box locali [expr {$cx - 0.085}] $row(pad_li_bottom) [expr {$cx + 0.085}] [expr {$track(D) + 0.085}]
+    return $cx
 }
 
 # Draw a column of poly from y1 to y2

@@ -54,12 +54,12 @@ foreach x [list $gate_input $gate_a $gate_b] {
     tc::row_pad $x
 }
 
-# join the X_N fingers with the spine
-tc::gate $gate_finger $tc::row(pad_y) $tc::row(spine_bottom)
+# join the X_N fingers with a bar in the pad row, under the X riser
+tc::gate $gate_finger $tc::row(pad_y) [expr {$tc::row(tall_top) + 0.13}]
 tc::row_pad $gate_finger
-tc::gate $gate_output [expr {$tc::row(ndiff_bottom) - 0.13}] $tc::row(spine_bottom)
-tc::paint_box poly [expr {$gate_finger - 0.075}] $tc::row(spine_bottom) \
-    [expr {$gate_output + 0.075}] $tc::row(spine_top)
+tc::gate $gate_output [expr {$tc::row(ndiff_bottom) - 0.13}] [expr {$tc::row(tall_top) + 0.13}]
+tc::paint_box poly [expr {$gate_finger - 0.135}] [expr {$tc::row(pad_y) - 0.165}] \
+    [expr {$gate_output + 0.135}] [expr {$tc::row(pad_y) + 0.165}]
 
 # Keep the VGND contact beside the A_N gate short and the X_N contact below
 # the pad row, because their li would otherwise come too close to the pads.

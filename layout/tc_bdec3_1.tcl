@@ -9,7 +9,7 @@ set lines {
     {1 {0 2 1} 0 0 0}
     {6 {2 0 1} 1 2 1}
     {4 {0 2 1} 1 1 1}
-    {2 {0 2 1} 1 0 0}
+    {2 {0 2 1} 0 1 1}
     {0 {0 2 1} 0 0 0}
 }
 
@@ -64,25 +64,71 @@ set x_last [lindex $placed end 2]
 set sites [expr {int(ceil(($x_last + $tc::pitch(edge)) / $template::site_width - 1e-9))}]
 tc::start_cell tc_bdec3_1 $sites 56
 
-# pins: the last column of each input net, and the second finger of the row for CP
+# pins: the last column of each input net
 set pin_column [dict create]
-set fingers {}
 foreach item $placed {
     lassign $item kind net x
     if {$kind in {literal inverter}} {
         dict set pin_column $net $x
     }
-    if {$kind eq "finger"} {
-        lappend fingers $x
+}
+
+# CP groups: runs of foot and finger columns with only contacts between them
+set groups {}
+set group {}
+set count [llength $placed]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $placed $i] kind net x
+    if {$kind in {foot finger}} {
+        lappend group $i
+    } elseif {$kind ne "con" && [llength $group] > 0} {
+        lappend groups $group
+        set group {}
     }
 }
-set cp_pin [lindex $fingers 1]
+if {[llength $group] > 0} {
+    lappend groups $group
+}
+
+# Each group takes CP from the met1 strap through a poly contact beside one
+# column, nearest the group's middle. The contact leans towards a pfet
+# contact between two tall columns of the group, which is then raised clear
+# of its li; the one on the other side is then far enough.
+set taps {}
+set strap_contacts {}
+foreach group $groups {
+    set first [lindex $placed [lindex $group 0] 2]
+    set last [lindex $placed [lindex $group end] 2]
+    set middle [expr {($first + $last) / 2.0}]
+    set best {}
+    foreach i $group {
+        set x [lindex $placed $i 2]
+        foreach side {1 -1} {
+            set contact [lindex $placed [expr {$i + $side}]]
+            set beyond [lindex $placed [expr {$i + 2 * $side}]]
+            if {[lindex $contact 0] ne "con"} {
+                continue
+            }
+            if {$beyond ne "" && [tc::row_is_column [lindex $beyond 0]] && [lindex $beyond 0] ni {foot finger}} {
+                continue
+            }
+            if {$best eq "" || abs($x - $middle) < abs([lindex $best 0] - $middle) - 1e-6} {
+                set best [list $x $side [lindex $contact 2]]
+            }
+            break
+        }
+    }
+    if {$best eq ""} {
+        error "the CP group from $first to $last um has no column with a contact it can lean towards"
+    }
+    lappend taps [lrange $best 0 1]
+    lappend strap_contacts [lindex $best 2]
+}
 
 # pfet strip and its contacts
-set contacts [tc::row_draw_pstrip $placed [list $cp_pin]]
+set contacts [tc::row_draw_pstrip $placed $strap_contacts]
 
-# poly columns, pads and spine
-set cp_columns {}
+# poly columns and pads; the CP columns of a group meet in a bar in the pad row
 foreach item $placed {
     lassign $item kind net x
     switch -- $kind {
@@ -95,23 +141,21 @@ foreach item $placed {
             tc::row_pad $x
         }
         foot {
-            tc::row_column $x [expr {$tc::row(ndiff_bottom) - 0.13}] $tc::row(spine_bottom)
-            lappend cp_columns $x
+            tc::row_column $x [expr {$tc::row(ndiff_bottom) - 0.13}] [expr {$tc::row(tall_top) + 0.13}]
         }
         finger {
-            if {$x == $cp_pin} {
-                tc::row_column $x $tc::row(pad_y) $tc::row(spine_bottom)
-                tc::row_pad $x
-            } else {
-                tc::row_column $x [expr {$tc::row(tall_bottom) - 0.13}] $tc::row(spine_bottom)
-            }
-            lappend cp_columns $x
+            tc::row_column $x $tc::row(pad_y) [expr {$tc::row(tall_top) + 0.13}]
         }
     }
 }
-set cp_columns [lsort -real $cp_columns]
-tc::paint_box poly [expr {[lindex $cp_columns 0] - 0.075}] $tc::row(spine_bottom) \
-    [expr {[lindex $cp_columns end] + 0.075}] $tc::row(spine_top)
+foreach group $groups {
+    tc::paint_box poly [expr {[lindex $placed [lindex $group 0] 2] - 0.135}] [expr {$tc::row(pad_y) - 0.165}] \
+        [expr {[lindex $placed [lindex $group end] 2] + 0.135}] [expr {$tc::row(pad_y) + 0.165}]
+}
+set strap_columns {}
+foreach tap $taps {
+    lappend strap_columns [tc::row_strap_tap {*}$tap]
+}
 
 # nfet rows: a stack under each line and an nfet under each inverter
 set count [llength $placed]
@@ -137,7 +181,7 @@ for {set i 0} {$i < $count} {incr i} {
     # output contact with its riser, and the VGND contact down to the rail
     set y1 [expr {$tc::row(ndiff_bottom) + 0.06}]
     tc::diff_contact ndc $x $y1 [expr {$top - 0.06}]
-    set ground_top [expr {$is_inverter ? $y1 + 0.17 : $top - 0.06}]
+    set ground_top [expr {$is_inverter ? $y1 + 0.17 : $tc::row(ground_top)}]
     tc::diff_contact ndc $x_ground $y1 $ground_top
     tc::row_stub $x_ground 0 $y1
 
@@ -152,6 +196,8 @@ foreach contact $contacts {
     lassign $contact kind net x y1 y2
     if {$net eq "V"} {
         tc::row_stub $x $y2 $tc::height
+    } elseif {[string index $net 0] eq "D"} {
+        tc::row_stub $x $y2 [expr {max($y2 + $tc::rule(li_enclose), $tc::track(X) + 0.085)}]
     }
 }
 
@@ -171,8 +217,11 @@ foreach item $placed {
     } elseif {$kind eq "riser" && [string index $net 0] eq "N"} {
         dict lappend points [list $net_track($net) $net] $x
     } elseif {$kind in {riser con} && [string index $net 0] eq "D"} {
-        dict lappend points [list D $net] $x
+        dict lappend points [list X $net] $x
     }
+}
+foreach x $strap_columns {
+    dict lappend points [list D CP] $x
 }
 tc::row_tracks $points
 
@@ -190,8 +239,9 @@ foreach net {C0 C1 C2} {
         [expr {$x + 0.085}] $tc::row(pad_li_top) $index input signal
     incr index
 }
+set cp_pin [lindex $strap_columns [expr {[llength $strap_columns] / 2}]]
 tc::label_port CP $template::pin_layer [expr {$cp_pin - 0.085}] $tc::row(pad_li_bottom) \
-    [expr {$cp_pin + 0.085}] $tc::row(pad_li_top) $index input signal
+    [expr {$cp_pin + 0.085}] [expr {$tc::track(D) + 0.085}] $index input signal
 incr index
 foreach m {0 1 2 3 4 5 6 7} {
     foreach item $placed {
