@@ -12,6 +12,13 @@ namespace eval tc {
     variable width 0
     variable height 0
     variable well_edge 1.66
+
+    # Longest path along poly from any point to its nearest poly contact, um.
+    # A gate column through both halves is contacted in the pad row between
+    # them, about 1.6 um each way, and 2.5 um also allows a pad-row bar to a
+    # neighbouring finger but not a spine across other gates. On 0.15 um
+    # poly at 48 ohm a square, 2.5 um is about 800 ohm.
+    variable poly_run 2.5
 }
 
 # Snap a coordinate to the 5 nm manufacturing grid

@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from tallycheck import config
+from tallycheck import config, polyrun
 
 MAGIC_TIMEOUT = 600
 
@@ -48,6 +48,25 @@ def run_magic(script_text, run_dir, log_name):
 
 
 def draw_cells(cells):
+    problems = []
+    for cell in cells:
+        gds = draw_cell(cell)
+
+        # Hold the poly to the limit of the layout procedures
+        limit = polyrun.run_limit()
+        longest, found = polyrun.check(gds, limit)
+        if longest is None:
+            print(f"layout: {cell} has no contacted poly", flush=True)
+        else:
+            print(f"layout: {cell} longest poly run {longest.run:.3f} um of {limit:.2f}, "
+                  f"at ({longest.far[0]:.3f}, {longest.far[1]:.3f})", flush=True)
+        problems += found
+    if problems:
+        heading = "poly past poly_run of layout/tc.tcl or without a poly contact:"
+        raise config.ConfigError("\n".join([heading] + problems))
+
+
+def draw_cell(cell):
     root = config.root()
     build = config.build_dir()
     template = build / "template.tcl"
@@ -55,33 +74,33 @@ def draw_cells(cells):
         raise config.ConfigError(f"{template} not found, run the template step first")
     for folder in ("mag", "gds"):
         (build / folder).mkdir(parents=True, exist_ok=True)
-    for cell in cells:
-        source = root / "layout" / f"{cell}.tcl"
-        if not source.is_file():
-            raise config.ConfigError(f"{source}: layout script not found")
-        print(f"layout: {cell}", flush=True)
+    source = root / "layout" / f"{cell}.tcl"
+    if not source.is_file():
+        raise config.ConfigError(f"{source}: layout script not found")
 
-        # Remove the old views, because Magic's load reads a saved cell
-        for path in (build / "mag" / f"{cell}.mag", build / "gds" / f"{cell}.gds"):
-            path.unlink(missing_ok=True)
+    # Remove the old views, because Magic's load reads a saved cell
+    gds = build / "gds" / f"{cell}.gds"
+    for path in (build / "mag" / f"{cell}.mag", gds):
+        path.unlink(missing_ok=True)
 
-        # Draw, save and stream out in one Magic run
-        script = "\n".join([
-            "drc off",
-            f"source {{{template}}}",
-            f"source {{{root / 'layout' / 'tc.tcl'}}}",
-            f"source {{{source}}}",
-            "select top cell",
-            f"save {cell}",
-            f"gds write {{{build / 'gds' / (cell + '.gds')}}}",
-            "puts \"TALLYCHECK DONE\"",
-            "quit -noprompt",
-            "",
-        ])
-        run_magic(script, build / "mag", f"{cell}.draw")
-        for path in (build / "mag" / f"{cell}.mag", build / "gds" / f"{cell}.gds"):
-            if not path.is_file() or path.stat().st_size == 0:
-                raise config.ConfigError(f"{path} was not written")
+    # Draw, save and stream out in one Magic run
+    script = "\n".join([
+        "drc off",
+        f"source {{{template}}}",
+        f"source {{{root / 'layout' / 'tc.tcl'}}}",
+        f"source {{{source}}}",
+        "select top cell",
+        f"save {cell}",
+        f"gds write {{{gds}}}",
+        "puts \"TALLYCHECK DONE\"",
+        "quit -noprompt",
+        "",
+    ])
+    run_magic(script, build / "mag", f"{cell}.draw")
+    for path in (build / "mag" / f"{cell}.mag", gds):
+        if not path.is_file() or path.stat().st_size == 0:
+            raise config.ConfigError(f"{path} was not written")
+    return gds
 
 
 def abstract_cells(cells):

@@ -1,11 +1,12 @@
 """Shared test helpers."""
 
+import shutil
 from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
 
-from tallycheck import config
+from tallycheck import config, template
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -23,3 +24,28 @@ def project_build(build):
         patch.setenv("TALLYCHECK_ROOT", str(ROOT))
         patch.setattr(config, "build_dir", lambda: build)
         yield
+
+
+def require_magic():
+    assert shutil.which("magic"), "magic is not on PATH"
+
+
+def template_build(tmp_path_factory):
+    """A build folder of the test's own holding the row template, to draw the project's cells into."""
+    require_magic()
+    build = tmp_path_factory.mktemp("build")
+    with project_build(build):
+        template.write_template(output=build / "template.tcl")
+    return build
+
+
+def layout_root(tmp_path, cell, script):
+    """A project root of the test's own with the layout procedures, one cell script and the row template."""
+    root = tmp_path / "root"
+    (root / "layout").mkdir(parents=True)
+    shutil.copy(ROOT / "layout" / "tc.tcl", root / "layout")
+    (root / "layout" / f"{cell}.tcl").write_text(script)
+    build = root / "build"
+    build.mkdir()
+    template.write_template(output=build / "template.tcl")
+    return root, build

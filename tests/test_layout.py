@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CELL_PORTS, project_build
-from tallycheck import config, layout, template
+from conftest import CELL_PORTS, layout_root, project_build, require_magic, template_build
+from tallycheck import config, layout
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "tc_bdec3_1"
@@ -23,10 +23,6 @@ tc::supply_ports 1
 """
 
 
-def require_magic():
-    assert shutil.which("magic"), "magic is not on PATH"
-
-
 def mag_property(text, name):
     match = re.search(rf"^string {name} (.*)$", text, re.MULTILINE)
     assert match, f"{name} missing"
@@ -35,25 +31,15 @@ def mag_property(text, name):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    require_magic()
-    build = tmp_path_factory.mktemp("build")
+    build = template_build(tmp_path_factory)
     with project_build(build):
-        template.write_template(output=build / "template.tcl")
         layout.draw_cells(list(CELL_PORTS))
         layout.abstract_cells(list(CELL_PORTS))
     return build
 
 
 def fake_root(tmp_path, sites):
-    root = tmp_path / "root"
-    (root / "layout").mkdir(parents=True)
-    shutil.copy(ROOT / "layout" / "tc.tcl", root / "layout")
-    script = WIDE_CELL.format(sites=sites, max_sites=MAX_SITES)
-    (root / "layout" / "tc_wide_1.tcl").write_text(script)
-    build = root / "build"
-    build.mkdir()
-    template.write_template(output=build / "template.tcl")
-    return root, build
+    return layout_root(tmp_path, "tc_wide_1", WIDE_CELL.format(sites=sites, max_sites=MAX_SITES))
 
 
 @pytest.mark.parametrize("cell", CELL_PORTS)
@@ -118,7 +104,7 @@ def test_widest_cell_is_drawn(tmp_path, monkeypatch):
     require_magic()
     root, build = fake_root(tmp_path, MAX_SITES)
     monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
-    layout.draw_cells(["tc_wide_1"])
+    layout.draw_cell("tc_wide_1")
     text = (build / "mag" / "tc_wide_1.mag").read_text()
     assert mag_property(text, "FIXED_BBOX")[2] * 0.005 == pytest.approx(MAX_SITES * SITE_WIDTH)
 
@@ -128,7 +114,7 @@ def test_cell_one_site_too_wide_fails(tmp_path, monkeypatch):
     root, build = fake_root(tmp_path, MAX_SITES + 1)
     monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
     with pytest.raises(config.ConfigError, match="Magic"):
-        layout.draw_cells(["tc_wide_1"])
+        layout.draw_cell("tc_wide_1")
     log = (build / "mag" / "tc_wide_1.draw.log").read_text()
     assert "57 sites wide, more than 56" in log
     assert not (build / "mag" / "tc_wide_1.mag").exists()
@@ -175,11 +161,11 @@ def test_track_segments_keep_met1_spacing(tmp_path, monkeypatch, gap, passes, b_
     (root / "layout" / "tc_tracks_1.tcl").write_text(TRACK_CELL.format(entries=" ".join(entries)))
     monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
     if passes:
-        layout.draw_cells(["tc_tracks_1"])
+        layout.draw_cell("tc_tracks_1")
         print(f"segments {gap} um apart drawn")
         return
     with pytest.raises(config.ConfigError, match="Magic"):
-        layout.draw_cells(["tc_tracks_1"])
+        layout.draw_cell("tc_tracks_1")
     log = (build / "mag" / "tc_tracks_1.draw.log").read_text()
     assert "track T1: A ends at" in log and "less than 0.14um apart" in log, log[-500:]
     print(f"segments {gap} um apart refused")
