@@ -44,7 +44,7 @@ kit-reference:
 
 # the characteriser's CPU-seconds a transient on tc_bdec3_1's C and RC netlists, not a test
 benchmark:
-	$(TALLYCHECK) extract --parasitics rc
+	$(TALLYCHECK) extract --parasitics c
 	$(TALLYCHECK) benchmark
 
 # decoder studies on $(NETLIST)

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The timing views are made from the extracted netlist that sign-off simulates (build/extracted/CELL.spice from ``signoff extract signoff/tallycheck.toml CELL``), with the kit's combined device models, at the two locked corners tt_025C_1v80 and ss_100C_1v60. Run the steps in order:
+The timing views are made from the extracted netlist that sign-off simulates (build/extracted/CELL.spice from ``signoff extract signoff/tallycheck.toml CELL``, with wire resistance and wiring capacitance), with the kit's combined device models, at the two locked corners tt_025C_1v80 and ss_100C_1v60. Run the steps in order:
 
 .. code-block:: sh
 
@@ -110,7 +110,7 @@ On the landed commit before this characteriser, the first two runs took 249 s (2
 The benchmark
 -------------
 
-``make benchmark`` (``python3 -m tallycheck benchmark`` after both extractions) measures what a transient costs. It runs pin C0 of tc_bdec3_1 in one side state over the whole grid (98 transients) on the C-only netlist (build/extracted/) and on the RC netlist (build/extracted_rc/), at both corners, in three settings and a reference:
+``make benchmark`` (``python3 -m tallycheck benchmark`` after both extractions) measures what a transient costs. It runs pin C0 of tc_bdec3_1 in one side state over the whole grid (98 transients) on the C-only netlist (build/extracted_c/, from ``python3 -m tallycheck extract --parasitics c``) and on the RC netlist (build/extracted/), at both corners, in three settings and a reference:
 
 .. list-table:: Settings of the benchmark
    :header-rows: 1
@@ -133,7 +133,7 @@ The benchmark
 
 Each setting runs in a session of its own, and its CPU time is that of its ngspice process less that of a session which only loads the models and the circuit. CPU time varied by up to a factor of 2 between the benchmark runs made for this page, on the same decks on this shared machine, so every setting runs three times and the least time counts. The time points a transient do not vary, and they are given beside it. The table gives the largest difference of every delay, slew and energy from the reference, and whether every delay and slew lies within 0.6 ps or 0.5% of the landed setting, whose integration is sign-off's.
 
-.. list-table:: ``python3 -m tallycheck benchmark --workers 4 --repeats 3`` on the development machine, after ``make characterise`` and ``python3 -m tallycheck extract --parasitics rc``
+.. list-table:: ``python3 -m tallycheck benchmark --workers 4 --repeats 3`` on the development machine, with the C-only netlist then in build/extracted/ and the RC netlist from ``python3 -m tallycheck extract --parasitics rc`` then in build/extracted_rc/, of the same layout as today
    :header-rows: 1
 
    * - Netlist
@@ -292,7 +292,7 @@ Each setting runs in a session of its own, and its CPU time is that of its ngspi
 
 Together the stop and the damped trapezoidal rule take a third of the time points out of a transient, and cut its CPU time by 57% and 50% on the C-only netlist and by 26% and 23% on the RC netlist, at tt_025C_1v80 and ss_100C_1v60. The split between the two is less certain, because the noise between repeats is as large as either step. The third change is the sessions, which cut the model loads of the characterise step from one for each of 28 jobs to 16 on eight workers and 5 on two, and keep every worker busy to the end (the time table above). The reference differs from sign-off's own integration by up to 1.4 ps in slew, as much as the characteriser does, so the characteriser is held to the landed setting, and it lies within 0.6 ps or 0.5% of it at every entry on both netlists and at both corners.
 
-On the RC netlist a transient still takes 0.38 CPU-s, against the 0.2 that the budget of release 1 needs. A reduced RC netlist of the project's own was not made. In build/extracted_rc/tc_bdec3_1.spice every one of the 82 devices has a node of its own at each terminal (328 of the 417 nodes, with 16 ports), which leaves 73 nodes that an elimination could remove, and a probe that tied only the well and substrate nodes (VPB and VNB) to their ports moved the delay of D0 by 19%, so a netlist within 2% of the full one would keep nearly every node. That probe was run while the characteriser was changed and was not kept.
+On the RC netlist a transient still takes 0.38 CPU-s, against the 0.2 that the budget of release 1 needs. A reduced RC netlist of the project's own was not made. In the RC netlist of tc_bdec3_1 every one of the 82 devices has a node of its own at each terminal (328 of the 417 nodes, with 16 ports), which leaves 73 nodes that an elimination could remove, and a probe that tied only the well and substrate nodes (VPB and VNB) to their ports moved the delay of D0 by 19%, so a netlist within 2% of the full one would keep nearly every node. That probe was run while the characteriser was changed and was not kept.
 
 Agreement with sign-off
 -----------------------

@@ -18,7 +18,7 @@ from tallycheck.session import Session, SessionError
 
 CELL = "tc_bdec3_1"
 PIN = "C0"
-NETLISTS = (("C", Path("extracted")), ("RC", Path("extracted_rc")))
+NETLISTS = (("C", Path("extracted_c")), ("RC", Path("extracted")))
 GEAR = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 gmin=1e-12"
 
 
@@ -140,7 +140,7 @@ def run_benchmark(workers=4, repeats=3):
     for kind, folder in NETLISTS:
         netlist = build / folder / f"{CELL}.spice"
         if not netlist.is_file():
-            command = "extract" if kind == "C" else "extract --parasitics rc"
+            command = "extract --parasitics c" if kind == "C" else "extract"
             raise characterise.CharacteriseError(f"{netlist}: not found; python3 -m tallycheck {command} writes it")
     tasks = {}
     for kind, folder in NETLISTS:

@@ -36,8 +36,8 @@ def run_abstract(args):
 
 def run_extract(args):
     from tallycheck import layout
-    if args.parasitics == "rc":
-        layout.extract_cells_rc(config.pick_cells(args.cells))
+    if args.parasitics == "c":
+        layout.extract_cells_c(config.pick_cells(args.cells))
         return
     layout.extract_cells(config.pick_cells(args.cells))
 
@@ -109,8 +109,9 @@ def main(argv=None):
         step.add_argument("cells", nargs="*", help="default: every listed cell")
         step.set_defaults(func=func)
         if name == "extract":
-            step.add_argument("--parasitics", choices=("c", "rc"), default="c",
-                              help="rc: with wire resistance, into build/extracted_rc")
+            step.add_argument("--parasitics", choices=("c",), default=None,
+                              help="c: without wire resistance, into build/extracted_c, leaving build/extracted "
+                              "as it was (default: as signoff/tallycheck.toml sets, into build/extracted)")
 
     step = steps.add_parser("characterise", help="Liberty of every corner into build/lib")
     step.add_argument("cells", nargs="*", help="default: every listed cell")

@@ -1,13 +1,16 @@
 """Magic layout, abstract and extraction steps."""
 
 import os
+import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from tallycheck import config
 
 MAGIC_TIMEOUT = 600
+PARASITICS = ("c", "rc")
 
 
 def magic_rc():
@@ -112,58 +115,144 @@ def abstract_cells(cells):
 
 
 def extract_cells(cells):
-    root = config.root()
-    if shutil.which("signoff") is None:
-        raise config.ConfigError("signoff is not on PATH")
+    """Extract with the configuration's parasitics into build/extracted, and hold every rc cell to its resistors."""
+    parasitics = cell_parasitics(config.CONFIG)
     print(f"extract: {' '.join(cells)}", flush=True)
     run_extract(config.CONFIG, cells)
-    for cell in cells:
-        netlist = root / "build" / "extracted" / f"{cell}.spice"
-        if not netlist.is_file():
-            raise config.ConfigError(f"{netlist} was not written")
+    check_extracted(cells, config.build_dir() / "extracted", parasitics, config.CONFIG)
 
 
 def run_extract(configuration, cells):
+    if shutil.which("signoff") is None:
+        raise config.ConfigError("signoff is not on PATH")
     result = subprocess.run(["signoff", "extract", str(configuration), *cells], cwd=config.root())
     if result.returncode != 0:
         raise config.ConfigError(f"signoff extract failed (exit {result.returncode})")
 
 
-def extract_cells_rc(cells):
-    """Extract with wire resistance into build/extracted_rc, leaving build/extracted as it was."""
-    root = config.root()
-    if shutil.which("signoff") is None:
-        raise config.ConfigError("signoff is not on PATH")
-    build = config.build_dir()
-    source = root / config.CONFIG
+def extract_cells_c(cells):
+    """Extract without wire resistance into build/extracted_c, leaving build/extracted as it was."""
+    source = config.root() / config.CONFIG
     if not source.is_file():
         raise config.ConfigError(f"{source}: sign-off configuration not found")
-    print(f"extract with wire resistance: {' '.join(cells)}", flush=True)
+    print(f"extract without wire resistance: {' '.join(cells)}", flush=True)
 
-    # the same configuration with every cell's parasitics set to rc
-    folder = build / "extracted_rc"
+    # the same configuration with every parasitics key set to c
+    folder = config.build_dir() / "extracted_c"
     folder.mkdir(parents=True, exist_ok=True)
-    configuration = folder / "tallycheck_rc.toml"
-    text = source.read_text().rstrip() + "\n"
-    for cell in cells:
-        text += f'\n[[cell]]\nname = "{cell}"\nparasitics = "rc"\n'
+    configuration = folder / "tallycheck_c.toml"
+    text = re.sub(r"^(\s*)parasitics\s*=.*$", r'\1parasitics = "c"', source.read_text(), flags=re.MULTILINE)
     configuration.write_text(text)
+    parasitics = cell_parasitics(configuration)
+    left = [cell for cell in cells if parasitics.get(cell, "c") != "c"]
+    if left:
+        raise config.ConfigError(f"{configuration}: {' '.join(left)} still extracted with resistance")
+    extract_apart(configuration, cells, folder)
 
-    # Sign-off always writes build/extracted/CELL.spice, so keep the C-only
-    # netlists aside and put them back.
+
+def extract_apart(configuration, cells, folder):
+    """signoff extract into a folder of its own, leaving build/extracted as it was. Returns the netlists."""
+    root = config.root()
+    extracted = config.build_dir() / "extracted"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Sign-off always writes build/extracted/CELL.spice, so keep what is
+    # there aside and put it back, and remove what was not there.
     kept = {}
     for cell in cells:
-        netlist = root / "build" / "extracted" / f"{cell}.spice"
-        if netlist.is_file():
-            kept[netlist] = netlist.read_bytes()
+        netlist = extracted / f"{cell}.spice"
+        kept[netlist] = netlist.read_bytes() if netlist.is_file() else None
+    netlists = []
     try:
-        run_extract(configuration.relative_to(root), cells)
+        run_extract(configuration, cells)
         for cell in cells:
-            netlist = root / "build" / "extracted" / f"{cell}.spice"
+            netlist = extracted / f"{cell}.spice"
             if not netlist.is_file():
                 raise config.ConfigError(f"{netlist} was not written")
             os.replace(netlist, folder / f"{cell}.spice")
-            print(f"wrote {(folder / f'{cell}.spice').relative_to(root)}", flush=True)
+            netlists.append(folder / f"{cell}.spice")
+            shown = netlists[-1].relative_to(root) if netlists[-1].is_relative_to(root) else netlists[-1]
+            print(f"wrote {shown}", flush=True)
     finally:
         for netlist, data in kept.items():
-            netlist.write_bytes(data)
+            if data is None:
+                netlist.unlink(missing_ok=True)
+            else:
+                netlist.write_bytes(data)
+    return netlists
+
+
+# wire resistance of the extracted netlists
+
+def load_toml(path):
+    path = config.root() / path
+    if not path.is_file():
+        raise config.ConfigError(f"{path}: sign-off configuration not found")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise config.ConfigError(f"{path}: not readable as TOML ({error})") from None
+
+
+def cell_parasitics(configuration):
+    """{cell: "c" or "rc"} for every cell of a sign-off configuration and the files that it includes."""
+    files, waiting = [], [configuration]
+    while waiting:
+        data = load_toml(waiting.pop(0))
+        files.append(data)
+        included = data.get("include", [])
+        waiting += [os.path.expandvars(name) for name in ([included] if isinstance(included, str) else included)]
+
+    # The library's value, then each cell's own, where "" takes the
+    # library's away and leaves sign-off's default of c.
+    default = "c"
+    for data in files:
+        default = data.get("library", {}).get("parasitics", default)
+    default = "c" if default == "" else default
+    found = {cell: default for data in files for cell in data.get("library", {}).get("cells", [])}
+    for data in files:
+        for entry in data.get("cell", []):
+            if "name" not in entry:
+                raise config.ConfigError(f"{configuration}: a [[cell]] entry has no name")
+            value = entry.get("parasitics", found.get(entry["name"], default))
+            found[entry["name"]] = "c" if value == "" else value
+    wrong = {cell: value for cell, value in found.items() if value not in PARASITICS}
+    if wrong:
+        raise config.ConfigError(f"{configuration}: parasitics must be c or rc, not "
+                                 + ", ".join(f"{value!r} for {cell}" for cell, value in wrong.items()))
+    return found
+
+
+def subckt_lines(netlist, cell):
+    """The lines of a cell's subckt, or None where the netlist has none."""
+    body = None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if body is None:
+            if words[:2] == [".subckt", cell.lower()]:
+                body = []
+        elif words[:1] == [".ends"]:
+            return body
+        else:
+            body.append(line)
+    return None
+
+
+def resistors(netlist, cell):
+    body = subckt_lines(netlist, cell)
+    if body is None:
+        raise config.ConfigError(f"{netlist}: no complete .subckt {cell}")
+    return sum(1 for line in body if line.lstrip()[:1] in ("R", "r"))
+
+
+def check_extracted(cells, folder, parasitics, configuration):
+    """Every cell's netlist written, and each one extracted with rc holding at least one resistor."""
+    for cell in cells:
+        netlist = folder / f"{cell}.spice"
+        if not netlist.is_file():
+            raise config.ConfigError(f"{netlist} was not written")
+        if parasitics.get(cell, "c") == "rc" and resistors(netlist, cell) == 0:
+            raise config.ConfigError(f"{netlist}: no resistor in .subckt {cell}, although {configuration} "
+                                     "extracts it with parasitics = \"rc\"")

@@ -185,26 +185,145 @@ def test_track_segments_keep_met1_spacing(tmp_path, monkeypatch, gap, passes, b_
     print(f"segments {gap} um apart refused")
 
 
-def test_extraction_with_resistance_keeps_the_plain_netlist(tmp_path, monkeypatch):
-    # a stand-in for signoff extract that writes its netlist and then fails
+# extraction on a stand-in for signoff extract
+
+WIRED = f"""* {CELL}, extracted by Magic
+.subckt {CELL} C0 C1 C2 CP D0 D1 D2 D3 D4 D5 D6 D7 VPWR VGND VPB VNB
+X0 D0 CP_wire VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Rw0 CP CP_wire 35.2
+Cw0 CP VGND 1e-15
+.ends
+"""
+UNWIRED = WIRED.replace("Rw0 CP CP_wire 35.2\n", "").replace("CP_wire", "CP")
+GATE = UNWIRED.replace(CELL, "tc_and2b_1")
+
+
+def extract_root(tmp_path, monkeypatch, netlists, cell_entries=""):
+    """A project root with the sign-off configuration and a stand-in extraction that writes netlists[cell]."""
     root = tmp_path / "root"
     (root / "signoff").mkdir(parents=True)
-    shutil.copy(ROOT / "signoff" / "tallycheck.toml", root / "signoff")
-    plain = root / "build" / "extracted" / f"{CELL}.spice"
-    plain.parent.mkdir(parents=True)
-    plain.write_text("* plain netlist\n")
+    for name in ("tallycheck.toml", "tallycheck.limits.toml"):
+        shutil.copy(ROOT / "signoff" / name, root / "signoff")
+    configuration = root / "signoff" / "tallycheck.toml"
+    configuration.write_text(configuration.read_text() + cell_entries)
+    (root / "build" / "extracted").mkdir(parents=True)
+    seen = []
 
-    def failing_extract(configuration, cells):
-        assert "parasitics = \"rc\"" in (root / configuration).read_text()
-        plain.write_text("* netlist with resistance\n")
-        raise config.ConfigError("signoff extract failed (exit 1)")
+    def standin_extract(name, cells):
+        seen.append((root / name).read_text())
+        for cell in cells:
+            if cell in netlists:
+                (root / "build" / "extracted" / f"{cell}.spice").write_text(netlists[cell])
 
     monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
     monkeypatch.setattr(config, "build_dir", lambda: root / "build")
+    monkeypatch.setattr(layout, "run_extract", standin_extract)
+    return root, seen
+
+
+@pytest.mark.parametrize("text, passes", [
+    (WIRED, True),
+    (WIRED.replace("Rw0", "rw0"), True),
+    (UNWIRED, False),
+    (UNWIRED.replace("Cw0", "* Rw0 CP CP_wire 35.2\nCw0"), False),
+    (UNWIRED + f".subckt other A B\nR0 A B 1\n.ends\n", False),
+])
+def test_rc_extraction_needs_a_resistor(tmp_path, monkeypatch, text, passes):
+    root, _ = extract_root(tmp_path, monkeypatch, {CELL: text})
+    if passes:
+        layout.extract_cells([CELL])
+        print(f"{CELL} with a resistor passes")
+        return
+    with pytest.raises(config.ConfigError, match=rf"no resistor in \.subckt {CELL}, although "
+                                                 r".*extracts it with parasitics = \"rc\"") as caught:
+        layout.extract_cells([CELL])
+    print(caught.value)
+
+
+@pytest.mark.parametrize("value", ['"c"', '""'])
+def test_cell_extracted_with_c_needs_no_resistor(tmp_path, monkeypatch, value):
+    entry = f'\n[[cell]]\nname = "{CELL}"\nparasitics = {value}\n'
+    root, _ = extract_root(tmp_path, monkeypatch, {CELL: UNWIRED, "tc_and2b_1": GATE}, entry)
+    layout.extract_cells([CELL])
+    print(f"{CELL} with its own parasitics = {value} passes without a resistor")
+
+    # the library's rc still holds the other cell
+    with pytest.raises(config.ConfigError, match="no resistor in .subckt tc_and2b_1"):
+        layout.extract_cells(["tc_and2b_1"])
+
+
+def test_extraction_without_netlist_fails(tmp_path, monkeypatch):
+    root, _ = extract_root(tmp_path, monkeypatch, {})
+    with pytest.raises(config.ConfigError, match=f"{CELL}.spice was not written") as caught:
+        layout.extract_cells([CELL])
+    print(caught.value)
+
+
+def test_extraction_without_the_subckt_fails(tmp_path, monkeypatch):
+    root, _ = extract_root(tmp_path, monkeypatch, {CELL: WIRED.replace(".ends\n", "")})
+    with pytest.raises(config.ConfigError, match=f"no complete .subckt {CELL}") as caught:
+        layout.extract_cells([CELL])
+    print(caught.value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('cells = ["tc_bdec3_1", "tc_and2b_1"]', 'cells = ["tc_bdec3_1", "tc_and2b_1"', "not readable as TOML"),
+    ('parasitics = "rc"', 'parasitics = "RC"', "parasitics must be c or rc, not 'RC'"),
+    ('parasitics = "rc"', "parasitics = false", "parasitics must be c or rc, not False"),
+    ("tallycheck.limits.toml", "nofile.limits.toml", "nofile.limits.toml: sign-off configuration not found"),
+])
+def test_extraction_with_garbled_configuration_fails(tmp_path, monkeypatch, old, new, message):
+    root, seen = extract_root(tmp_path, monkeypatch, {CELL: WIRED})
+    configuration = root / "signoff" / "tallycheck.toml"
+    assert old in configuration.read_text()
+    configuration.write_text(configuration.read_text().replace(old, new))
+    with pytest.raises(config.ConfigError, match=re.escape(message)) as caught:
+        layout.extract_cells([CELL])
+    print(caught.value)
+    assert not seen
+
+
+def test_extraction_without_resistance_writes_apart(tmp_path, monkeypatch):
+    root, seen = extract_root(tmp_path, monkeypatch, {CELL: UNWIRED, "tc_and2b_1": GATE})
+    kept = root / "build" / "extracted" / f"{CELL}.spice"
+    kept.write_text(WIRED)
+    layout.extract_cells_c([CELL, "tc_and2b_1"])
+
+    # the configuration asks for c, and the sign-off netlists are as they were
+    [text] = seen
+    print(re.findall(r"^parasitics.*$", text, re.MULTILINE))
+    assert 'parasitics = "c"' in text and 'parasitics = "rc"' not in text
+    assert kept.read_text() == WIRED
+    assert not (root / "build" / "extracted" / "tc_and2b_1.spice").exists()
+    assert (root / "build" / "extracted_c" / f"{CELL}.spice").read_text() == UNWIRED
+    assert (root / "build" / "extracted_c" / "tc_and2b_1.spice").read_text() == GATE
+
+
+def test_extraction_without_resistance_keeps_the_sign_off_netlist(tmp_path, monkeypatch):
+    root, _ = extract_root(tmp_path, monkeypatch, {})
+    kept = root / "build" / "extracted" / f"{CELL}.spice"
+    kept.write_text(WIRED)
+
+    # a stand-in that writes its netlist and then fails
+    def failing_extract(configuration, cells):
+        kept.write_text(UNWIRED)
+        raise config.ConfigError("signoff extract failed (exit 1)")
+
     monkeypatch.setattr(layout, "run_extract", failing_extract)
-    monkeypatch.setattr(shutil, "which", lambda name: "/bin/true")
     with pytest.raises(config.ConfigError, match="signoff extract failed"):
-        layout.extract_cells_rc([CELL])
-    print(plain.read_text().strip())
-    assert plain.read_text() == "* plain netlist\n"
-    assert not (root / "build" / "extracted_rc" / f"{CELL}.spice").exists()
+        layout.extract_cells_c([CELL])
+    print(kept.read_text().splitlines()[0])
+    assert kept.read_text() == WIRED
+    assert not (root / "build" / "extracted_c" / f"{CELL}.spice").exists()
+
+
+def test_extraction_without_resistance_refuses_an_rc_left_over(tmp_path, monkeypatch):
+    root, seen = extract_root(tmp_path, monkeypatch, {CELL: UNWIRED})
+
+    # an included file that the rewritten configuration still takes as it is
+    limits = root / "signoff" / "tallycheck.limits.toml"
+    limits.write_text(limits.read_text() + f'\n[[cell]]\nname = "{CELL}"\nparasitics = "rc"\n')
+    with pytest.raises(config.ConfigError, match=f"{CELL} still extracted with resistance") as caught:
+        layout.extract_cells_c([CELL])
+    print(caught.value)
+    assert not seen

@@ -25,9 +25,9 @@ Build every listed cell's views into build/ (template, schematic netlists, layou
 
     make all
 
-Sign-off simulates netlists with wiring capacitance only. To extract with wire resistance too, into build/extracted_rc/, run:
+Every cell is extracted with wire resistance and wiring capacitance (`parasitics = "rc"` in signoff/tallycheck.toml), and that is the netlist that sign-off, the characteriser and the studies simulate. The extract step fails if the netlist of a cell extracted that way holds no resistor. The benchmark also needs the capacitance-only netlists, which this writes into build/extracted_c/ and leaves build/extracted/ as it was:
 
-    python3 -m tallycheck extract --parasitics rc
+    python3 -m tallycheck extract --parasitics c
 
 Characterise every listed cell at the two locked corners into build/lib/tallycheck__tt_025C_1v80.lib and build/lib/tallycheck__ss_100C_1v60.lib, write the Verilog models with delays from the tt library into build/verilog/, and run the characteriser on the kit cells of signoff/kit_reference.toml, from the kit's own layouts as sign-off extracts them, against the kit's Liberty (doc/characterisation.rst):
 
