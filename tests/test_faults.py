@@ -23,6 +23,31 @@ def test_gate_moves_to_the_supply(terminals):
     assert text.count("VPWR") == NETLIST.count("VPWR") + 1
 
 
+# the same pair as an RC extraction names its nodes
+RC_NETLIST = """* two stacks with wire resistance
+.subckt pair A B Y Z VPWR VGND VNB
+X1 Y__label0xt1 A__label1xt0 n1__a_10_20t0 VNB__label2xt0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 n1 B__label3xt0 VGND__label4xt0 VNB__label2xt1 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X3 Y1__label5xt0 A__label1xt1 n1__a_10_20t1 VNB__label2xt2 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Rw0 A A__label1xt0 120.5
+Rw1 n1 n1__a_10_20t0 39.6
+.ends
+"""
+
+
+def test_gate_moves_to_the_supply_on_rc_nodes():
+    text, name = faults.stuck_on(RC_NETLIST, "A", ("Y", "n1"), "sky130_fd_pr__nfet_01v8", "VPWR")
+    print(f"stuck on: {name}")
+    assert name == "X1"
+    assert "X1 Y__label0xt1 VPWR n1__a_10_20t0 VNB__label2xt0 sky130_fd_pr__nfet_01v8 w=1 l=0.15" in text
+    assert "Rw0 A A__label1xt0 120.5" in text
+
+
+def test_rc_node_of_a_longer_net_name_is_not_matched():
+    with pytest.raises(config.ConfigError, match="0 sky130_fd_pr__nfet_01v8 devices with gate A between Y1 and n"):
+        faults.stuck_on(RC_NETLIST, "A", ("Y1", "n"), "sky130_fd_pr__nfet_01v8", "VPWR")
+
+
 def test_missing_device_fails():
     with pytest.raises(config.ConfigError, match="0 sky130_fd_pr__nfet_01v8 devices with gate B between Y and n1"):
         faults.stuck_on(NETLIST, "B", ("Y", "n1"), "sky130_fd_pr__nfet_01v8", "VPWR")
