@@ -142,7 +142,8 @@ def main(argv=None):
     step.set_defaults(func=run_cells)
 
     for name, func, text in (
-        ("kit-compare", run_kit_compare, "tc_bdec3_1 against the kit's gates at tt and ss"),
+        ("kit-compare", run_kit_compare, "tc_bdec3_1 against the kit's gates, extracted as the library is, "
+         "at tt and ss"),
         ("hold-sweep", run_hold_sweep, "decoder_hold.sp over 16 corners"),
         ("stuck-on", run_stuck_on, "tc_bdec3_1 with the C0 nfet of D2 stuck on, at tt and ss"),
     ):

@@ -4,11 +4,12 @@ import os
 import re
 import shutil
 import subprocess
+import textwrap
 import time as clock
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from tallycheck import config, faults, measure, squarelaw
+from tallycheck import config, faults, layout, measure, squarelaw
 
 CELL = "tc_bdec3_1"
 KIT_CELL = "kit_bdec3"
@@ -20,13 +21,21 @@ KIT_REFERENCE = BENCH_DIR / "kit_bdec3.spice"
 HOLD_DECK = BENCH_DIR / "decoder_hold.sp"
 STUCK_DECK = BENCH_DIR / "decoder_stuck_on.sp"
 MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
-KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 KIT_INIT = Path("sky130A/libs.tech/ngspice/spinit")
 KIT_TIMEOUT = 1800
 HOLD_TIMEOUT = 900
 
-# kit comparison corners, runs and energy windows
+# kit comparison corners, gates, runs and energy windows
 KIT_CORNERS = (("tt", 25, 1.8), ("ss", 100, 1.6))
+KIT_GATES = ("sky130_fd_sc_hd__nand4_1", "sky130_fd_sc_hd__inv_1")
+KIT_CONFIGURATION = """# kit gates of the decoder comparison, extracted as the library is
+kind = "models"
+kit = "sky130hd"
+
+[library]
+cells = [{cells}]
+parasitics = "{parasitics}"
+"""
 RUNS = ("even", "lines")
 WINDOW_LEAD = 0.1e-9
 
@@ -250,8 +259,9 @@ def switching_figures(waves, key, design, vdd):
     drawn = -waves[f"i(v{key})"]
     driven = -waves[f"i(vdrv{key})"]
     changes, rises, falls = slot_events(waves, vdd)
-    figures = {name: [] for name in ("rise_delay", "fall_delay", "cycle_energy", "change_energy",
-                                     "cycle_input_energy", "change_input_energy", "precharge")}
+    figures = {name: [] for name in ("rise_delay", "fall_delay", "pin_rise_delay", "pin_fall_delay", "cycle_energy",
+                                     "change_energy", "cycle_input_energy", "change_input_energy", "precharge",
+                                     "driver_precharge")}
     for code in range(LINES):
         line = selected_line(code)
         wave = waves[f"v(d{line}_{key})"]
@@ -266,11 +276,16 @@ def switching_figures(waves, key, design, vdd):
         name = f"D{line} of {design}"
         cp_rise = measure.crossing(time, cp, half, "rise", changes[code], f"CP of {design}")
         cp_fall = measure.crossing(time, cp, half, "fall", cp_rise, f"CP of {design}")
-        figures["rise_delay"].append(
+        figures["pin_rise_delay"].append(
             measure.crossing(time, wave, half, "fall", cp_rise, name) - cp_rise)
-        figures["fall_delay"].append(
+        figures["pin_fall_delay"].append(
             measure.crossing(time, wave, half, "rise", cp_fall, name) - cp_fall)
         figures["precharge"].append(precharge_time(time, cp, wave, vdd, cp_rise, name))
+
+        # add the CP driver's own delay, from its input ramp rcp passing 50%
+        figures["rise_delay"].append(figures["pin_rise_delay"][-1] + cp_rise - rises[code])
+        figures["fall_delay"].append(figures["pin_fall_delay"][-1] + cp_fall - falls[code])
+        figures["driver_precharge"].append(figures["precharge"][-1] + cp_fall - falls[code])
 
         # Open each energy window just before the ramp of its event, which the drivers delay, and
         # close it just before the next, so that the slow tail of each event stays in its window.
@@ -332,7 +347,7 @@ def deck_loads(deck):
     return loads
 
 
-def kit_table(results, netlist, loads):
+def kit_table(results, netlist, loads, gates, parasitics):
     corners = [corner_name(*point) for point in KIT_CORNERS]
     rows = []
     titles = {
@@ -348,8 +363,10 @@ def kit_table(results, netlist, loads):
     for run in RUNS:
         rows.append((titles[run], None, None))
         for name, text, unit, scale in (
-            ("rise_delay", "CP rise to D fall", "ps", 1e12),
-            ("fall_delay", "CP fall to D rise", "ps", 1e12),
+            ("rise_delay", "CP rise to D fall, driver input", "ps", 1e12),
+            ("pin_rise_delay", "CP rise to D fall, CP pin", "ps", 1e12),
+            ("fall_delay", "CP fall to D rise, driver input", "ps", 1e12),
+            ("pin_fall_delay", "CP fall to D rise, CP pin", "ps", 1e12),
             ("cycle_energy", "energy per CP cycle", "fJ", 1e15),
             ("change_energy", "energy per C change", "fJ", 1e15),
             ("cycle_input_energy", "drivers' energy per CP cycle", "fJ", 1e15),
@@ -358,11 +375,13 @@ def kit_table(results, netlist, loads):
             add(f"{text}, worst", unit, lambda figures, key: measure.worst(figures[(run, key)][name]), scale)
             add(f"{text}, mean", unit, lambda figures, key: measure.mean(figures[(run, key)][name]), scale)
         if run == "lines":
-            add("precharge to 90%, worst", "ps",
+            add("precharge to 90%, CP pin, worst", "ps",
                 lambda figures, key: measure.worst(figures[(run, key)]["precharge"]), 1e12)
+            add("precharge to 90%, driver input, worst", "ps",
+                lambda figures, key: measure.worst(figures[(run, key)]["driver_precharge"]), 1e12)
             for line in range(LINES):
                 code = LINES - 1 - line
-                add(f"precharge to 90%, D{line}", "ps",
+                add(f"precharge to 90%, CP pin, D{line}", "ps",
                     lambda figures, key, code=code: figures[(run, key)]["precharge"][code], 1e12)
     rows.append(("leakage at the operating points", None, None))
     for state in ("low", "high"):
@@ -374,6 +393,7 @@ def kit_table(results, netlist, loads):
     column = max(len(design) for _, design in DESIGNS) + 3
     lines = [
         f"# Written by python3 -m tallycheck kit-compare from {netlist}",
+        f"# with the kit's gates from {', '.join(str(gate) for gate in gates)}",
         "",
         " " * (width + 6) + "".join(f"{corner:>{2 * column}}" for corner in corners),
         f"{'':{width}}{'unit':6}" + "".join(f"{design:>{column}}" for _ in corners for _, design in DESIGNS),
@@ -383,28 +403,72 @@ def kit_table(results, netlist, loads):
             lines += ["", label]
         else:
             lines.append(f"  {label:{width - 2}}{unit:6}" + "".join(f"{value:>{column}}" for value in values))
-    lines += [
-        "",
-        f"{KIT_CELL} is eight sky130_fd_sc_hd__nand4_1 and three sky130_fd_sc_hd__inv_1 ({KIT_REFERENCE}).",
-        "Each input is driven by sky130_fd_sc_hd__inv_1 from a 50 ps ramp, and the drivers have a supply apart.",
-        "Delays are taken at 50% of VPWR on the design's own CP pin and selected line, over all eight codes.",
-        "The precharge time runs from CP falling through 50% to the selected line reaching 90% of VPWR.",
-        "Energy is drawn from VPWR, with VPB tied to it, and the drivers' energy from the supply of the four",
-        "inverters that drive the design, which charge its inputs. C counts 111, 000, 001 and on to 111 while CP is low.",
-        f"A C change is taken from {WINDOW_LEAD * 1e9:g} ns before its ramps pass 50% to {WINDOW_LEAD * 1e9:g} ns "
-        "before the CP ramp does, and a CP",
-        f"cycle (CP rising and falling with C fixed) from there to {WINDOW_LEAD * 1e9:g} ns before the next C change "
-        "or to the end of the run.",
+
+    # notes on what was measured
+    lead = f"{WINDOW_LEAD * 1e9:g} ns"
+    notes = [
+        f"{KIT_CELL} is eight sky130_fd_sc_hd__nand4_1 and three sky130_fd_sc_hd__inv_1 ({KIT_REFERENCE}). Its gates "
+        f"and every driver are the kit's own layouts, extracted by signoff extract with parasitics = \"{parasitics}\" "
+        f"as {CELL} is, so both designs and their drivers are simulated on netlists of the same kind. Each input is "
+        "driven by sky130_fd_sc_hd__inv_1 from a 50 ps ramp, and the drivers have a supply apart.",
+        "Delays run to the selected line passing 50% of VPWR, over all eight codes. The driver input rows start at "
+        "the ramp into the CP driver (rcp) passing 50%, so the load of the CP pin counts, and the delay target is "
+        "judged on them. CP rises as rcp falls. The CP pin rows start at the design's own CP pin passing 50%.",
+        "The precharge time runs to the selected line reaching 90% of VPWR. The CP pin rows start at CP falling "
+        f"through 50% on the design's own pin, which is the figure held to {PRECHARGE_LIMIT * 1e12:.0f} ps at "
+        f"{corner_name(*PRECHARGE_CORNER)}. The driver input row starts at rcp rising through 50%, for information.",
+        "Energy is drawn from VPWR, with VPB tied to it, and the drivers' energy from the supply of the four "
+        "inverters that drive the design, which charge its inputs. C counts 111, 000, 001 and on to 111 while CP is "
+        f"low. A C change is taken from {lead} before its ramps pass 50% to {lead} before the CP ramp does, and a CP "
+        f"cycle (CP rising and falling with C fixed) from there to {lead} before the next C change or to the end of "
+        "the run.",
         "Leakage is the power drawn from VPWR at the operating point of each code, with CP low and with CP high.",
     ]
+    for note in notes:
+        lines += [""] + textwrap.wrap(note, 110)
     return "\n".join(lines) + "\n"
+
+
+def library_parasitics():
+    """The parasitics with which the library's configuration extracts the decoder."""
+    parasitics = layout.cell_parasitics(config.CONFIG)
+    if CELL not in parasitics:
+        raise StudyError(f"{config.CONFIG}: {CELL} is not a listed cell")
+    return parasitics[CELL]
+
+
+def check_parasitics(netlist, cell, parasitics):
+    """A netlist extracted as parasitics says: with a resistor for rc, with none for c."""
+    found = layout.resistors(netlist, cell)
+    if (found > 0) != (parasitics == "rc"):
+        raise StudyError(f"{netlist}: {found} resistors in .subckt {cell}, where the comparison runs on netlists "
+                         f'extracted with parasitics = "{parasitics}"')
+
+
+def extract_kit_gates(parasitics, folder):
+    """The kit's layouts of the reference's gates, extracted as the library is, into a folder apart."""
+    folder.mkdir(parents=True, exist_ok=True)
+    configuration = folder / "kit_compare.toml"
+    configuration.write_text(KIT_CONFIGURATION.format(
+        cells=", ".join(f'"{gate}"' for gate in KIT_GATES), parasitics=parasitics))
+    print(f"kit-compare: extracting {' '.join(KIT_GATES)} with parasitics = \"{parasitics}\"", flush=True)
+    netlists = layout.extract_apart(configuration, KIT_GATES, folder)
+    for netlist, gate in zip(netlists, KIT_GATES):
+        check_parasitics(netlist, gate, parasitics)
+    return netlists
 
 
 def kit_compare(netlist=None, workers=None):
     """Run the kit comparison at tt and ss. Returns the table's path."""
-    includes = [kit_path(KIT_CELLS, "kit cell netlists"), project_file(KIT_REFERENCE)]
-    files = Files(netlist or default_netlist(), KIT_DECK, includes, config.build_dir() / "studies" / "kit_compare")
+    folder = config.build_dir() / "studies" / "kit_compare"
+    files = Files(netlist or default_netlist(), KIT_DECK, [project_file(KIT_REFERENCE)], folder)
     netlist = files.netlist
+
+    # extract the kit's gates as the decoder was
+    parasitics = library_parasitics()
+    check_parasitics(netlist, CELL, parasitics)
+    gates = extract_kit_gates(parasitics, folder / "extracted")
+    files.includes += gates
     workers = workers or config.workers_present()
     print(f"kit-compare: {netlist} at {len(KIT_CORNERS)} corners on {workers} workers", flush=True)
 
@@ -416,7 +480,7 @@ def kit_compare(netlist=None, workers=None):
     results = {point: outcomes[point][0] for point in KIT_CORNERS}
 
     # write the table, then check the precharge time
-    table = kit_table(results, netlist, deck_loads(files.deck))
+    table = kit_table(results, netlist, deck_loads(files.deck), gates, parasitics)
     output = config.build_dir() / "studies" / "kit_compare.txt"
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(table)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import project_build
-from tallycheck import cli, studies
+from tallycheck import cli, config, layout, studies
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -121,28 +121,49 @@ def test_garbled_cell_fails(tmp_path):
 
 # runners on a stand-in kit
 
+def standin_gate(gate, wired=True):
+    """A kit gate as a stand-in extraction writes it, from the stand-in kit netlists, with or without resistors."""
+    text = (CASES / "standin_sc_hd.spice").read_text()
+    start = text.index(f".subckt {gate} ")
+    body = text[start:text.index(".ends", start)] + ".ends\n"
+    if not wired:
+        body = re.sub(r"^r(up|down) .*\n", "", body, flags=re.MULTILINE)
+        body = body.replace(" up ", " VPWR ").replace(" down ", " VGND ")
+    header, rest = body.split("\n", 1)
+    return f"* {gate}, extracted by Magic\n{header}\n.model standin_on sw vt=0.8 ron=1 roff=1e12\n{rest}"
+
+
 @pytest.fixture
 def standin_kit(tmp_path, monkeypatch):
-    """A kit folder with the stand-in cells and an empty model library, and a build folder of the test's own."""
+    """A kit folder with an empty model library, a stand-in extraction of the kit's gates, and a build folder
+    of the test's own."""
     kit = tmp_path / "pdk"
-    for source, relative in (
-        (CASES / "standin_models.spice", studies.MODELS),
-        (CASES / "standin_sc_hd.spice", studies.KIT_CELLS),
-    ):
-        (kit / relative).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(source, kit / relative)
+    (kit / studies.MODELS).parent.mkdir(parents=True)
+    shutil.copy(CASES / "standin_models.spice", kit / studies.MODELS)
     (kit / studies.KIT_INIT).parent.mkdir(parents=True)
     (kit / studies.KIT_INIT).write_text("* stand-in start-up file\n")
     monkeypatch.setenv("PDK_ROOT", str(kit))
-    with project_build(tmp_path / "build"):
+    build = tmp_path / "build"
+
+    # write each gate where signoff extract writes it
+    def standin_extract(configuration, cells):
+        (build / "extracted").mkdir(parents=True, exist_ok=True)
+        for cell in cells:
+            (build / "extracted" / f"{cell}.spice").write_text(standin_gate(cell))
+
+    monkeypatch.setattr(layout, "run_extract", standin_extract)
+    with project_build(build):
         yield tmp_path
 
 
-def decoder_from_gates(path, pull_up="2k", ports=PORTS):
-    """tc_bdec3_1 built like the kit reference, with the lines pulled up through pull_up."""
+def decoder_from_gates(path, pull_up="2k", ports=PORTS, wire="100"):
+    """tc_bdec3_1 built like the kit reference, with the lines pulled up through pull_up and CP reaching the
+    gates through wire Ohm, or straight where wire is None."""
     text = (ROOT / studies.KIT_REFERENCE).read_text()
     text = text.replace(f".subckt {studies.KIT_CELL} {PORTS}", f".subckt {studies.CELL} {ports}")
     text = text.replace("sky130_fd_sc_hd__nand4_1", f"sky130_fd_sc_hd__nand4_1 rup={pull_up}")
+    if wire is not None:
+        text = text.replace(" CP VGND", " CP_wire VGND").replace("\n.ends", f"\nrcp CP CP_wire {wire}\n.ends")
     path.write_text(text)
     return path
 
@@ -153,6 +174,8 @@ def test_kit_compare_on_stand_ins(standin_kit):
     text = table.read_text()
     assert text.startswith("# Written by python3 -m tallycheck kit-compare")
     assert table == standin_kit / "build" / "studies" / "kit_compare.txt"
+    assert "extracted by signoff extract with parasitics = \"rc\"" in text
+    assert "studies/kit_compare/extracted/sky130_fd_sc_hd__inv_1.spice" in text.splitlines()[1]
 
     # D7 pulls up 94.5 fF and its own 2 fF through 1.5 kOhm, so it reaches 90% in 2.3 RC
     rows = []
@@ -160,13 +183,20 @@ def test_kit_compare_on_stand_ins(standin_kit):
         label, unit, *values = re.split(r"\s{2,}", line.strip()) + ["", ""]
         if unit in ("ps", "fJ", "nW"):
             rows.append((label, [float(value) for value in values if value]))
-    assert len(rows) == 2 * 12 + 9 + 4
+    assert len(rows) == 2 * 16 + 10 + 4
     assert all(len(values) == 4 for _, values in rows)
     rows = dict(rows)
-    dut_ps, kit_ps = rows["precharge to 90%, D7"][2:]
+    dut_ps, kit_ps = rows["precharge to 90%, CP pin, D7"][2:]
     print(f"stand-in precharge of D7 {dut_ps} ps against {2.303 * 1.5e3 * 96.5e-15 * 1e12:.0f} ps")
     assert dut_ps == pytest.approx(2.303 * 1.5e3 * 96.5e-15 * 1e12, rel=0.1)
     assert kit_ps > dut_ps
+
+    # the driver input rows hold the CP driver's delay too
+    for pin, driver in (("CP rise to D fall, CP pin, worst", "CP rise to D fall, driver input, worst"),
+                        ("CP fall to D rise, CP pin, mean", "CP fall to D rise, driver input, mean"),
+                        ("precharge to 90%, CP pin, worst", "precharge to 90%, driver input, worst")):
+        print(f"{pin}: {rows[pin]} ps, {driver}: {rows[driver]} ps")
+        assert all(late > early for early, late in zip(rows[pin], rows[driver]))
 
 
 def test_kit_compare_fails_on_slow_precharge(standin_kit):
@@ -182,6 +212,91 @@ def test_kit_compare_fails_on_wrong_function(standin_kit):
     netlist = decoder_from_gates(standin_kit / "decoder.spice", ports=PORTS.replace("D0 D1", "D1 D0"))
     with pytest.raises(studies.StudyError, match="where it should be") as caught:
         studies.kit_compare(netlist, 2)
+    print(caught.value)
+
+
+def test_kit_gates_are_extracted_apart(standin_kit):
+    reference = standin_kit / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice"
+    reference.parent.mkdir(parents=True)
+    reference.write_text("* the kit reference's inverter, extracted with parasitics = \"c\"\n")
+    folder = standin_kit / "build" / "studies" / "kit_compare" / "extracted"
+    gates = studies.extract_kit_gates("rc", folder)
+
+    # the kit reference's netlist stays, and no other is left beside it
+    print(f"kit gates in {gates[0].parent}")
+    assert reference.read_text() == "* the kit reference's inverter, extracted with parasitics = \"c\"\n"
+    assert not (reference.parent / "sky130_fd_sc_hd__nand4_1.spice").exists()
+    assert gates == [folder / f"{gate}.spice" for gate in studies.KIT_GATES]
+    assert all(gate.read_text().startswith("* sky130_fd_sc_hd__") for gate in gates)
+    configuration = (folder / "kit_compare.toml").read_text()
+    assert 'kind = "models"' in configuration and 'kit = "sky130hd"' in configuration
+    assert 'parasitics = "rc"' in configuration
+
+
+def test_kit_compare_fails_without_a_kit_netlist(standin_kit, monkeypatch):
+    build = standin_kit / "build"
+
+    def partial_extract(configuration, cells):
+        (build / "extracted").mkdir(parents=True, exist_ok=True)
+        (build / "extracted" / f"{cells[0]}.spice").write_text(standin_gate(cells[0]))
+
+    monkeypatch.setattr(layout, "run_extract", partial_extract)
+    netlist = decoder_from_gates(standin_kit / "decoder.spice", "1.5k")
+    with pytest.raises(config.ConfigError, match="sky130_fd_sc_hd__inv_1.spice was not written") as caught:
+        studies.kit_compare(netlist, 2)
+    print(caught.value)
+    assert not list((build / "extracted").iterdir())
+    assert not (build / "studies" / "kit_compare.txt").exists()
+
+
+def test_kit_compare_fails_on_kit_gates_without_resistors(standin_kit, monkeypatch):
+    build = standin_kit / "build"
+
+    def plain_extract(configuration, cells):
+        (build / "extracted").mkdir(parents=True, exist_ok=True)
+        for cell in cells:
+            (build / "extracted" / f"{cell}.spice").write_text(standin_gate(cell, wired=False))
+
+    monkeypatch.setattr(layout, "run_extract", plain_extract)
+    netlist = decoder_from_gates(standin_kit / "decoder.spice", "1.5k")
+    with pytest.raises(studies.StudyError, match="0 resistors in .subckt sky130_fd_sc_hd__nand4_1") as caught:
+        studies.kit_compare(netlist, 2)
+    print(caught.value)
+
+
+def test_kit_compare_refuses_a_decoder_without_resistors(standin_kit):
+    netlist = decoder_from_gates(standin_kit / "decoder.spice", "1.5k", wire=None)
+    with pytest.raises(studies.StudyError, match=r"0 resistors in \.subckt tc_bdec3_1, where the comparison runs "
+                                                 r"on netlists extracted with parasitics = \"rc\"") as caught:
+        studies.kit_compare(netlist, 2)
+    print(caught.value)
+    assert not (standin_kit / "build" / "studies" / "kit_compare" / "extracted").exists()
+
+
+def test_kit_compare_fails_without_the_decoder_in_the_library(standin_kit, monkeypatch):
+    root = standin_kit / "root"
+    (root / "signoff").mkdir(parents=True)
+    for name in ("tallycheck.toml", "tallycheck.limits.toml"):
+        shutil.copy(ROOT / "signoff" / name, root / "signoff")
+    configuration = root / "signoff" / "tallycheck.toml"
+    configuration.write_text(configuration.read_text().replace('"tc_bdec3_1", ', ""))
+    monkeypatch.setenv("TALLYCHECK_ROOT", str(root))
+    with pytest.raises(studies.StudyError, match="tc_bdec3_1 is not a listed cell") as caught:
+        studies.library_parasitics()
+    print(caught.value)
+
+
+@pytest.mark.parametrize("wired, parasitics, passes", [
+    (True, "rc", True), (False, "rc", False), (True, "c", False), (False, "c", True),
+])
+def test_like_netlists_only(tmp_path, wired, parasitics, passes):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(standin_gate("sky130_fd_sc_hd__inv_1", wired))
+    if passes:
+        studies.check_parasitics(netlist, "sky130_fd_sc_hd__inv_1", parasitics)
+        return
+    with pytest.raises(studies.StudyError, match="resistors in .subckt sky130_fd_sc_hd__inv_1") as caught:
+        studies.check_parasitics(netlist, "sky130_fd_sc_hd__inv_1", parasitics)
     print(caught.value)
 
 

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
 LEF = CASES / "cells.lef"
 NETLIST = CASES / "cells.spice"
+KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 VDD = 1.8
 CORNER = characterise.Corner("tt_025C_1v80", "tt", 25.0, VDD)
 
@@ -946,7 +947,7 @@ def test_check_levels_more_rows_or_no_vector_raises():
 def test_kit_inverter_in_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("TALLYCHECK_ROOT", str(ROOT))
     cell = characterise.kit_target("sky130_fd_sc_hd__inv_1").cell
-    target = characterise.Target(cell, studies.kit_path(studies.KIT_CELLS, "kit cell netlists"), 1.0)
+    target = characterise.Target(cell, studies.kit_path(KIT_CELLS, "kit cell netlists"), 1.0)
     [corner] = [corner for corner in characterise.corners(characterise.KIT_REFERENCE) if corner.process == "tt"]
     models = studies.kit_path(characterise.MODELS, "model library")
     init = studies.kit_path(characterise.KIT_INIT, "ngspice start-up file")
