@@ -170,7 +170,7 @@ The first decoder, the precharged design of the checker paper, was measured with
      - A half keeper against a short CP low phase: with a zero-delay sender and receiver CP is low for about 0.6 ns, D7 (about 95 fF) reaches only 0.67 V at tt, and the keeper then holds it there or restores it too late, so 1111110/001 reads 00.
      - high
      - No keeper. Every line must rise from 0 to 90% of VPWR within 0.6 ns of CP falling at ss_100C_1v60, with 10 fF plus 13 fF per pull-up unit on it, so the precharge pfet of each line is sized for its load.
-     - ``make kit-compare``, precharge to 90% with the line loads (539 ps at most, tabled in Cells). With wire resistance it is 788 ps, a listed miss (study:kit_compare:precharge_rc). The wrapper bench with a zero-delay sender and receiver is planned (planned:bench:wrapper).
+     - ``make kit-compare``, precharge to 90% with the line loads (tabled in Cells). On the RC netlist that sign-off simulates it is 803 ps at ss_100C_1v60, a listed miss (study:kit_compare:precharge_rc), and the capacitance-only netlist gave 539 ps. The wrapper bench with a zero-delay sender and receiver is planned (planned:bench:wrapper).
    * - 22
      - The matched delay is checked at tt and ss at 100 C, but the comparator's least overdrive is at ss and -40 C, where a stand-in comparator took 4.94 ns against 0.69 ns for a 20-inverter line. A margin rule of 4.5 sigma plus offset also allows no overdrive at all.
      - high
@@ -195,7 +195,7 @@ The first decoder, the precharged design of the checker paper, was measured with
      - A stack nfet stuck on (Appendix A.1, item 8), the C0 device of D2 with C = 100: a literal pfet as strong as the stack holds D2 at 1.14 V at tt, so the second low line that the checker paper relies on never appears, and through a shared tree node the selected D3 rises to 0.47 V.
      - high
      - Literal pfets of minimum width (0.42 um) against a stack of 1.0 um, and no node shared between stacks.
-     - the stuck-on run below: D2 falls to 268 mV at tt_025C_1v80 and 290 mV at ss_100C_1v60, and D3 stays at 0 mV. The fault campaign with its escapes is planned (planned:study:fault_injection).
+     - the stuck-on run below: D2 falls to 275 mV at tt_025C_1v80 and 288 mV at ss_100C_1v60, and D3 stays at 0 mV. The fault campaign with its escapes is planned (planned:study:fault_injection).
    * - 27
      - With a static pull-up, more of the appendix's faults go unseen than the eight stuck-open precharge pfets: CP stuck at 1 (item 4), the VPWR to CP bridge of Table 4, a stuck-on foot and the 24 stuck-open literal pfets. Each leaves every evaluated line correct once its code has changed.
      - medium
@@ -210,7 +210,7 @@ The first decoder, the precharged design of the checker paper, was measured with
      - "At most the delay of eight nand4_1" fails for a 0.52 um stack: 271 ps against 229 ps with CP on pin A at 20 fF and tt.
      - medium
      - Stacks of at least 0.65 um (the cell has 1.0 um), and the kit's gates take CP on pin D, the bottom of their stack as in the cell.
-     - ``make kit-compare`` (Cells): 272 ps against 282 ps at tt_025C_1v80 and 479 ps against 489 ps at ss_100C_1v60
+     - ``make kit-compare`` (Cells). The capacitance-only netlists gave 272 ps against 282 ps at tt_025C_1v80 and 479 ps against 489 ps at ss_100C_1v60 at the CP pin with 20 fF. On the RC netlists, from the CP driver's input, the decoder is 10% and 15% faster with the line loads but 51% and 38% slower with 20 fF, with CP on its poly spine (study:kit_compare:precharge_rc).
    * - 30
      - The stall checks ran only at ss, where the precharged decoder passed (1.43 mV), while it failed at sf and 25 C.
      - medium
@@ -252,7 +252,7 @@ Runs on the static decoder
 
 The hold sweep over 16 corner points (``make hold-sweep``) is tabled in Cells, under tc_bdec3_1.
 
-The stuck-on run of row 26 ties the gate of the C0 nfet of D2 (the device between D2 and S2_1) to VPWR in a copy of the extracted netlist, holds CP high with C = 100 and finds the operating point (``python3 -m tallycheck stuck-on``, which writes the copy and runs benches/decoder_stuck_on.sp).
+The stuck-on run of row 26 ties the gate of the C0 nfet of D2 (the device between D2 and S2_1) to VPWR in a copy of the extracted RC netlist, holds CP high with C = 100 and finds the operating point (``python3 -m tallycheck stuck-on``, which writes the copy and runs benches/decoder_stuck_on.sp).
 
 .. list-table:: Row 26, C0 nfet of D2 stuck on, C = 100
    :header-rows: 1
@@ -261,18 +261,18 @@ The stuck-on run of row 26 ties the gate of the C0 nfet of D2 (the device betwee
      - tt_025C_1v80
      - ss_100C_1v60
    * - D2, the faulty line
-     - 268 mV
-     - 290 mV
+     - 275 mV
+     - 288 mV
    * - D3, the selected line
      - 0.002 mV
-     - 0.021 mV
+     - 0.022 mV
 
-The same C change as case 4 (``benches/run_deck.sh benches/decoder_c_change.sp tt 25 1.8 build/extracted/tc_bdec3_1.spice``, and ``ss 100 1.6``) now moves the low line. D1 falls at 2.082 ns, C1 falls at 2.425 ns, D1 is back above half supply at 2.546 ns and D3 falls at 2.633 ns (2.123, 2.595 and 2.731 ns at ss_100C_1v60). While they cross, the other lines dip by 55 mV at most at tt_025C_1v80 and 56 mV at ss_100C_1v60.
+The same C change as case 4 (``benches/run_deck.sh benches/decoder_c_change.sp tt 25 1.8 build/extracted/tc_bdec3_1.spice``, and ``ss 100 1.6``) now moves the low line. On the RC netlist D1 falls at 2.171 ns, C1 falls at 2.425 ns, D1 is back above half supply at 2.549 ns and D3 falls at 2.665 ns (2.228, 2.591 and 2.767 ns at ss_100C_1v60). While they cross, the other lines dip by 74 mV at most at tt_025C_1v80 and 77 mV at ss_100C_1v60. The capacitance-only netlist gave 2.082, 2.546 and 2.633 ns and 55 mV at tt_025C_1v80.
 
 Found while drawing the static decoder
 --------------------------------------
 
-The static decoder passes its precharge limit on the netlist that sign-off simulates, which has no wire resistance, but not with it: D0 precharges in 788 ps at ss_100C_1v60 against 600 ps, because CP reaches the precharge fingers through a poly spine of about 7 kOhm. The case is open and stands in the pending list as study:kit_compare:precharge_rc. The run, the figures and the reason are in Cells, under tc_bdec3_1.
+The static decoder passes its precharge limit only on the capacitance-only netlist. On the RC netlist, which sign-off now simulates, D0 precharges in 803 ps at ss_100C_1v60 against 600 ps, because CP reaches the precharge fingers through a poly spine of about 7 kOhm. The case is open and stands in the pending list as study:kit_compare:precharge_rc. The run, the figures and the reason are in Cells, under tc_bdec3_1.
 
 Runs on the precharged decoder
 ------------------------------
