@@ -36,8 +36,8 @@ def run_abstract(args):
 
 def run_extract(args):
     from tallycheck import layout
-    if args.parasitics == "rc":
-        layout.extract_cells_rc(config.pick_cells(args.cells))
+    if args.parasitics == "c":
+        layout.extract_cells_c(config.pick_cells(args.cells))
         return
     layout.extract_cells(config.pick_cells(args.cells))
 
@@ -109,8 +109,9 @@ def main(argv=None):
         step.add_argument("cells", nargs="*", help="default: every listed cell")
         step.set_defaults(func=func)
         if name == "extract":
-            step.add_argument("--parasitics", choices=("c", "rc"), default="c",
-                              help="rc: with wire resistance, into build/extracted_rc")
+            step.add_argument("--parasitics", choices=("c",), default=None,
+                              help="c: without wire resistance, into build/extracted_c, leaving build/extracted "
+                              "as it was (default: as signoff/tallycheck.toml sets, into build/extracted)")
 
     step = steps.add_parser("characterise", help="Liberty of every corner into build/lib")
     step.add_argument("cells", nargs="*", help="default: every listed cell")
@@ -141,7 +142,8 @@ def main(argv=None):
     step.set_defaults(func=run_cells)
 
     for name, func, text in (
-        ("kit-compare", run_kit_compare, "tc_bdec3_1 against the kit's gates at tt and ss"),
+        ("kit-compare", run_kit_compare, "tc_bdec3_1 against the kit's gates, extracted as the library is, "
+         "at tt and ss"),
         ("hold-sweep", run_hold_sweep, "decoder_hold.sp over 16 corners"),
         ("stuck-on", run_stuck_on, "tc_bdec3_1 with the C0 nfet of D2 stuck on, at tt and ss"),
     ):
