@@ -7,8 +7,8 @@ vgnd VGND 0 0
 vnb VNB 0 0
 
 * wiring of the routed block (6_final.spef totals) and the SDC's 20 fF on D7
-ccp CP 0 2.51f
-cd7 D7 0 27.12f
+ccp CP 0 1.81f
+cd7 D7 0 26.91f
 
 * code 000 selects D7; REQ rises with 0.12 ns from 20% to 80%
 vdone DONE 0 0

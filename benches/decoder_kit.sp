@@ -66,8 +66,12 @@ set wr_singlescale
 * const plot, which the plots of later analyses can still see.
 let code = 0
 
+* The largest step is 25 ps: the solver's own step control takes the edges,
+* and a run with 5 ps moved no delay by more than 1.5 ps (0.2%) and no
+* energy by more than 0.3 fJ on the RC netlists, and took about five times as long.
+
 * run the codes with 20 fF on every line
-tran 1p $&stop 0 5p
+tran 1p $&stop 0 25p
 wrdata even.txt v(r0) v(r1) v(r2) v(rcp) v(cp_dut) v(d0_dut) v(d1_dut) v(d2_dut) v(d3_dut) v(d4_dut) v(d5_dut) v(d6_dut) v(d7_dut) i(vdut) i(vdrvdut) v(cp_kit) v(d0_kit) v(d1_kit) v(d2_kit) v(d3_kit) v(d4_kit) v(d5_kit) v(d6_kit) v(d7_kit) i(vkit) i(vdrvkit)
 
 * hold each code with CP low and with CP high
@@ -101,7 +105,7 @@ alter ckit4 55.5f
 alter ckit5 68.5f
 alter ckit6 81.5f
 alter ckit7 94.5f
-tran 1p $&stop 0 5p
+tran 1p $&stop 0 25p
 wrdata lines.txt v(r0) v(r1) v(r2) v(rcp) v(cp_dut) v(d0_dut) v(d1_dut) v(d2_dut) v(d3_dut) v(d4_dut) v(d5_dut) v(d6_dut) v(d7_dut) i(vdut) i(vdrvdut) v(cp_kit) v(d0_kit) v(d1_kit) v(d2_kit) v(d3_kit) v(d4_kit) v(d5_kit) v(d6_kit) v(d7_kit) i(vkit) i(vdrvkit)
 .endc
 

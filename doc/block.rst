@@ -130,14 +130,17 @@ The block has no clock port, so block/tc_link_check.sdc constrains the decoder's
      - tt_025C_1v80
      - ss_100C_1v60
    * - worst slack of set_max_delay 1.0 ns
-     - 0.376 ns (C1 rising to D7 rising)
-     - 0.119 ns (C1 rising to D7 rising)
+     - 0.320 ns (C1 rising to D7 rising)
+     - 0.058 ns (C1 rising to D7 rising)
    * - worst path from REQ
-     - 0.462 ns to D7, slack 0.538 ns
-     - 0.725 ns to D7, slack 0.275 ns
-   * - REQ to CP (cp_gate/B to X, 44 fF)
-     - 0.193 ns
-     - 0.260 ns
+     - 0.509 ns, REQ falling to D0 rising, slack 0.491 ns
+     - 0.726 ns, REQ rising to D0 falling, slack 0.274 ns
+   * - REQ rising to CP rising (cp_gate/B to X, 47 fF)
+     - 0.229 ns
+     - 0.299 ns
+   * - REQ rising to D7 falling
+     - 0.522 ns
+     - 0.794 ns
    * - paths from DONE
      - none
      - none
@@ -149,32 +152,32 @@ report_disabled_edges at tt lists exactly the cut::
 
 The slowest path of the block is a line rising after a C change, through the decoder's literal pfets of 0.42 um, which is the slowest arc of that cell. In the checker, C settles while CP is low, before the evaluation.
 
-The path from REQ was simulated again in ngspice on the two extracted cells, with the wiring capacitance of 6_final.spef on CP (2.51 fF) and on D7 (7.12 fF beside the 20 fF load), code 000 and the same 0.12 ns ramp on REQ. benches/block_cp_path.sp holds the testbench:
+The path from REQ rising to D7 falling was simulated again in ngspice on the two extracted cells, which carry wire resistance, with the wiring capacitance of 6_final.spef on CP (1.81 fF) and on D7 (6.91 fF beside the 20 fF load), code 000 and the same 0.12 ns ramp on REQ. benches/block_cp_path.sp holds the testbench, and the block's report gives the same path by name:
 
     cat build/extracted/tc_and2b_1.spice build/extracted/tc_bdec3_1.spice > build/decks/link_cells.spice
     sh benches/run_deck.sh benches/block_cp_path.sp tt 25 1.8 build/decks/link_cells.spice
     sh benches/run_deck.sh benches/block_cp_path.sp ss 100 1.6 build/decks/link_cells.spice
 
-.. list-table:: REQ to D7, OpenSTA against ngspice
+.. list-table:: REQ rising to D7 falling, OpenSTA against ngspice
    :header-rows: 1
 
    * - Corner
      - OpenSTA
      - ngspice
    * - tt_025C_1v80, REQ to CP
-     - 193 ps
-     - 200 ps
+     - 229 ps
+     - 232 ps
    * - tt_025C_1v80, REQ to D7
-     - 462 ps
-     - 472 ps
+     - 522 ps
+     - 533 ps
    * - ss_100C_1v60, REQ to CP
-     - 260 ps
-     - 266 ps
+     - 299 ps
+     - 300 ps
    * - ss_100C_1v60, REQ to D7
-     - 725 ps
-     - 737 ps
+     - 794 ps
+     - 806 ps
 
-The two agree within 4%, and the simulation is the slower, because the testbench has no wire resistance and the Liberty tables are read between grid points.
+The two agree within 2.1%, and the simulation is the slower. The Liberty tables are read between grid points, and the testbench gives CP and D7 their wiring capacitance as one lump at the pin.
 
 What sign-off does not judge
 ----------------------------

@@ -170,7 +170,7 @@ The first decoder, the precharged design of the checker paper, was measured with
      - A half keeper against a short CP low phase: with a zero-delay sender and receiver CP is low for about 0.6 ns, D7 (about 95 fF) reaches only 0.67 V at tt, and the keeper then holds it there or restores it too late, so 1111110/001 reads 00.
      - high
      - No keeper. Every line must rise from 0 to 90% of VPWR within 0.6 ns of CP falling at ss_100C_1v60, with 10 fF plus 13 fF per pull-up unit on it, so the precharge pfet of each line is sized for its load.
-     - ``make kit-compare``, precharge to 90% with the line loads (tabled in Cells). On the RC netlist that sign-off simulates it is 803 ps at ss_100C_1v60, a listed miss (study:kit_compare:precharge_rc), and the capacitance-only netlist gave 539 ps. The wrapper bench with a zero-delay sender and receiver is planned (planned:bench:wrapper).
+     - ``make kit-compare``, precharge to 90% with the line loads (tabled in Cells). On the RC netlist that sign-off simulates it is 651 ps at ss_100C_1v60 with CP on its met1 strap, a listed miss (study:kit_compare:precharge); the spine gave 803 ps on the RC netlist and 539 ps on the capacitance-only one. The wrapper bench with a zero-delay sender and receiver is planned (planned:bench:wrapper).
    * - 22
      - The matched delay is checked at tt and ss at 100 C, but the comparator's least overdrive is at ss and -40 C, where a stand-in comparator took 4.94 ns against 0.69 ns for a 20-inverter line. A margin rule of 4.5 sigma plus offset also allows no overdrive at all.
      - high
@@ -195,7 +195,7 @@ The first decoder, the precharged design of the checker paper, was measured with
      - A stack nfet stuck on (Appendix A.1, item 8), the C0 device of D2 with C = 100: a literal pfet as strong as the stack holds D2 at 1.14 V at tt, so the second low line that the checker paper relies on never appears, and through a shared tree node the selected D3 rises to 0.47 V.
      - high
      - Literal pfets of minimum width (0.42 um) against a stack of 1.0 um, and no node shared between stacks.
-     - the stuck-on run below: D2 falls to 275 mV at tt_025C_1v80 and 288 mV at ss_100C_1v60, and D3 stays at 0 mV. The fault campaign with its escapes is planned (planned:study:fault_injection).
+     - the stuck-on run below: D2 falls to 277 mV at tt_025C_1v80 and 290 mV at ss_100C_1v60, and D3 stays at 0 mV. The fault campaign with its escapes is planned (planned:study:fault_injection).
    * - 27
      - With a static pull-up, more of the appendix's faults go unseen than the eight stuck-open precharge pfets: CP stuck at 1 (item 4), the VPWR to CP bridge of Table 4, a stuck-on foot and the 24 stuck-open literal pfets. Each leaves every evaluated line correct once its code has changed.
      - medium
@@ -210,7 +210,7 @@ The first decoder, the precharged design of the checker paper, was measured with
      - "At most the delay of eight nand4_1" fails for a 0.52 um stack: 271 ps against 229 ps with CP on pin A at 20 fF and tt.
      - medium
      - Stacks of at least 0.65 um (the cell has 1.0 um), and the kit's gates take CP on pin D, the bottom of their stack as in the cell.
-     - ``make kit-compare`` (Cells). The capacitance-only netlists gave 272 ps against 282 ps at tt_025C_1v80 and 479 ps against 489 ps at ss_100C_1v60 at the CP pin with 20 fF. On the RC netlists, from the CP driver's input, the decoder is 10% and 15% faster with the line loads but 51% and 38% slower with 20 fF, with CP on its poly spine (study:kit_compare:precharge_rc).
+     - ``make kit-compare`` (Cells). The capacitance-only netlists gave 272 ps against 282 ps at tt_025C_1v80 and 479 ps against 489 ps at ss_100C_1v60 at the CP pin with 20 fF. On the RC netlists with CP on its met1 strap, the decoder is faster than the kit's gates from its own CP pin (304 against 325 ps at tt_025C_1v80 and 523 against 557 ps at ss_100C_1v60 with 20 fF), and from the CP driver's input it is 6% and 11% faster with the line loads but 42% and 35% slower with 20 fF, because its CP pin carries the gates of every precharge finger and foot.
    * - 30
      - The stall checks ran only at ss, where the precharged decoder passed (1.43 mV), while it failed at sf and 25 C.
      - medium
@@ -220,7 +220,7 @@ The first decoder, the precharged design of the checker paper, was measured with
 The characteriser before RC sign-off
 ------------------------------------
 
-Before every cell is signed off on its RC netlist, the review measured the characteriser on the decoder's RC netlist and looked at the early stop that was to make it fit the budget. The failing cases and figures in this table are those of "Design review of the tallycheck plan", rows 32, 33 and 35, and were not run again here unless the last column gives a run. Rows 31 and 34 come with the RC sign-off of every cell and with tc_bthr7_1.
+Before every cell is signed off on its RC netlist, the review measured the characteriser on the decoder's RC netlist and looked at the early stop that was to make it fit the budget. The failing cases and figures in this table are those of "Design review of the tallycheck plan", rows 32, 33 and 35, and were not run again here unless the last column gives a run. Rows 31 and 34 are in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,31 @@ Before every cell is signed off on its RC netlist, the review measured the chara
      - The stop also waits for the supply currents to settle to the final state's static current, and the energy is compared once with sign-off's figure.
      - tests/test_stop.py: a supply current of 100 uA that flows for 1.85 ns after the output has settled (333 fJ by hand); sign-off's energy comparison in the arcs check (Characterisation)
 
+RC sign-off
+-----------
+
+Every cell is now extracted and signed off with wire resistance (``parasitics = "rc"`` in signoff/tallycheck.toml). The failing cases are those of "Design review of the tallycheck plan", rows 31 and 34, and the figures of the first column were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Sign-off's default extraction has no wire resistance. The static decoder fed CP along about 7 kOhm of poly, and on the RC netlist its selected line fell in 448 ps against 269 ps on the capacitance-only one at tt (642 against 470 ps at ss), while precharge took 788 ps against 600 ps at ss. The Liberty view described a cell 40 to 95% faster than the one drawn.
+     - high
+     - Every cell is signed off with ``parasitics = "rc"``, and the extract step fails on an RC netlist without a resistor. CP reaches every gate of the decoder from a met1 strap through a poly contact in each group of CP columns, and poly runs no further than poly_run in layout/tc.tcl (2.5 um) from a poly contact.
+     - ``signoff run signoff/tallycheck.toml`` on the RC netlists; tests/test_polyrun.py (a bar 0.01 um past the limit fails and one 0.01 um under passes, an L whose straight distance is under the limit fails, every drawn cell is held to it); tests/test_layout.py (an RC netlist without a resistor fails); the kit comparison on RC netlists (Cells), where precharge at ss_100C_1v60 is 651 ps, from 803 ps on the spine, and still over 600 ps (study:kit_compare:precharge in the pending list)
+   * - 34
+     - N spans most of the row, li1 has about 100 times met1's sheet resistance, and a pull-up source sits 279 to 790 ohm from VPWR in the RC netlists. 150 uA of pm_7 current through 341 ohm is 51 mV, the module's whole least margin at tt, and the drop depends on which devices conduct, while R, being compact, does not see it.
+     - medium
+     - N, R and the module's supply straps in met1, every unit and replica unit with the same contacts and diffusion, and the margins measured on the RC netlist.
+     - planned with tc_bthr7_1 (planned:case:module_met1_straps): the threshold bench's margins on its RC netlist
+
 Runs on the static decoder
 --------------------------
 
@@ -261,18 +286,18 @@ The stuck-on run of row 26 ties the gate of the C0 nfet of D2 (the device betwee
      - tt_025C_1v80
      - ss_100C_1v60
    * - D2, the faulty line
-     - 275 mV
-     - 288 mV
+     - 277 mV
+     - 290 mV
    * - D3, the selected line
      - 0.002 mV
-     - 0.022 mV
+     - 0.023 mV
 
-The same C change as case 4 (``benches/run_deck.sh benches/decoder_c_change.sp tt 25 1.8 build/extracted/tc_bdec3_1.spice``, and ``ss 100 1.6``) now moves the low line. On the RC netlist D1 falls at 2.171 ns, C1 falls at 2.425 ns, D1 is back above half supply at 2.549 ns and D3 falls at 2.665 ns (2.228, 2.591 and 2.767 ns at ss_100C_1v60). While they cross, the other lines dip by 74 mV at most at tt_025C_1v80 and 77 mV at ss_100C_1v60. The capacitance-only netlist gave 2.082, 2.546 and 2.633 ns and 55 mV at tt_025C_1v80.
+The same C change as case 4 (``benches/run_deck.sh benches/decoder_c_change.sp tt 25 1.8 build/extracted/tc_bdec3_1.spice``, and ``ss 100 1.6``) now moves the low line. On the RC netlist of the decoder with its CP strap, D1 falls at 2.087 ns, C1 falls at 2.425 ns, D1 is back above half supply at 2.551 ns and D3 falls at 2.665 ns (2.130, 2.596 and 2.767 ns at ss_100C_1v60). While they cross, the other lines dip by 67 mV at most at tt_025C_1v80 and 70 mV at ss_100C_1v60. The capacitance-only netlist of the decoder with its CP spine gave 2.082, 2.546 and 2.633 ns and 55 mV at tt_025C_1v80.
 
 Found while drawing the static decoder
 --------------------------------------
 
-The static decoder passes its precharge limit only on the capacitance-only netlist. On the RC netlist, which sign-off now simulates, D0 precharges in 803 ps at ss_100C_1v60 against 600 ps, because CP reaches the precharge fingers through a poly spine of about 7 kOhm. The case is open and stands in the pending list as study:kit_compare:precharge_rc. The run, the figures and the reason are in Cells, under tc_bdec3_1.
+The static decoder passed its precharge limit only on the capacitance-only netlist. On the RC netlist, which sign-off now simulates, D0 precharged in 803 ps at ss_100C_1v60 against 600 ps, because CP reached the precharge fingers through a poly spine of about 7 kOhm. The redrawn decoder feeds CP from a met1 strap (row 31 above) and precharges in 651 ps, so the case is still open and stands in the pending list as study:kit_compare:precharge. The run, the figures and the reason are in Cells, under tc_bdec3_1.
 
 Runs on the precharged decoder
 ------------------------------

@@ -220,10 +220,17 @@ foreach item $placed {
         dict lappend points [list X $net] $x
     }
 }
-foreach x $strap_columns {
-    dict lappend points [list D CP] $x
-}
 tc::row_tracks $points
+
+# The CP strap on track D is 0.14 um wide between its contacts, so that the
+# router's via onto a D segment on track X keeps the met1 spacing from it.
+set strap_x1 [expr {[lindex $strap_columns 0] - 0.145}]
+set strap_x2 [expr {[lindex $strap_columns end] + 0.145}]
+tc::paint_box metal1 $strap_x1 [expr {$tc::track(D) - 0.07}] $strap_x2 [expr {$tc::track(D) + 0.07}]
+foreach x $strap_columns {
+    tc::paint_box metal1 [expr {$x - 0.145}] [expr {$tc::track(D) - 0.115}] [expr {$x + 0.145}] [expr {$tc::track(D) + 0.115}]
+    tc::mcon $x $tc::track(D)
+}
 
 # input pins reach down to the free tracks below the pads
 foreach net {C0 C1 C2} {

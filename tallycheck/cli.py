@@ -10,6 +10,7 @@ from tallycheck.characterise import CharacteriseError
 from tallycheck.libread import LibertyReadError
 from tallycheck.session import SessionError
 from tallycheck.liberty import LibertyError
+from tallycheck.pending import PendingError
 from tallycheck.squarelaw import FitError
 from tallycheck.verilog import ModelError
 
@@ -163,7 +164,7 @@ def main(argv=None):
     try:
         args.func(args)
     except (BlockError, config.ConfigError, measure.MeasureError, studies.StudyError, CharacteriseError, LibertyError,
-            LibertyReadError, ModelError, FunctionError, FitError, SessionError) as error:
+            LibertyReadError, ModelError, FunctionError, FitError, SessionError, PendingError) as error:
         print(f"tallycheck: {error}", file=sys.stderr)
         return 1
     return 0

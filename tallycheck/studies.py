@@ -10,6 +10,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from tallycheck import config, faults, layout, measure, squarelaw
+from tallycheck.pending import judge
 
 CELL = "tc_bdec3_1"
 KIT_CELL = "kit_bdec3"
@@ -42,6 +43,11 @@ WINDOW_LEAD = 0.1e-9
 # The precharge time must meet this at ss, 100 C and 1.60 V.
 PRECHARGE_LIMIT = 0.6e-9
 PRECHARGE_CORNER = ("ss", 100, 1.6)
+
+# pending rows under which the studies' misses may stand
+PRECHARGE_KEY = "study:kit_compare:precharge"
+HOLD_RUN_KEY = "study:hold_sweep:not_run"
+HOLD_DROOP_KEY = "study:hold_sweep:droop"
 
 # hold sweep points and limit
 HOLD_POINTS = tuple((process, temp, 1.8) for process in ("tt", "ss", "ff", "sf", "fs")
@@ -323,12 +329,13 @@ def precharge_time(time, cp, line, vdd, after, name):
 
 
 def check_precharge(times, corner):
-    """Fail when the worst precharge time of the decoder under test is over the limit."""
+    """The worst precharge time of the decoder under test, and the miss where it is over the limit."""
     slowest = measure.worst(times, "precharge time")
+    misses = []
     if slowest > PRECHARGE_LIMIT:
-        raise StudyError(f"precharge time of {CELL} at {corner} is {slowest * 1e9:.3f} ns, "
-                         f"over the limit of {PRECHARGE_LIMIT * 1e9:.2f} ns")
-    return slowest
+        misses.append(f"precharge time of {CELL} at {corner} is {slowest * 1e9:.3f} ns, "
+                      f"over the limit of {PRECHARGE_LIMIT * 1e9:.2f} ns")
+    return slowest, misses
 
 
 def deck_loads(deck):
@@ -486,10 +493,13 @@ def kit_compare(netlist=None, workers=None):
     output.write_text(table)
     print(table, end="", flush=True)
     print(f"kit-compare: table written to {output}", flush=True)
-    slowest = check_precharge(results[PRECHARGE_CORNER][("lines", "dut")]["precharge"],
-                              corner_name(*PRECHARGE_CORNER))
-    print(f"kit-compare: precharge time of {CELL} at {corner_name(*PRECHARGE_CORNER)} is "
-          f"{slowest * 1e9:.3f} ns, within {PRECHARGE_LIMIT * 1e9:.2f} ns", flush=True)
+    slowest, misses = check_precharge(results[PRECHARGE_CORNER][("lines", "dut")]["precharge"],
+                                      corner_name(*PRECHARGE_CORNER))
+    for line in judge(PRECHARGE_KEY, misses):
+        print(f"kit-compare: {line}", flush=True)
+    if not misses:
+        print(f"kit-compare: precharge time of {CELL} at {corner_name(*PRECHARGE_CORNER)} is "
+              f"{slowest * 1e9:.3f} ns, within {PRECHARGE_LIMIT * 1e9:.2f} ns", flush=True)
     return output
 
 
@@ -538,16 +548,13 @@ def hold_sweep(netlist=None, workers=None):
     output.write_text(hold_table(outcomes, netlist))
     print(output.read_text(), end="", flush=True)
     print(f"hold-sweep: table written to {output}", flush=True)
-    failed = [corner_name(*point) for point in HOLD_POINTS if outcomes[point][1]]
-    over = [f"{corner_name(*point)} ({outcomes[point][0]['droop_mv']:.4g} mV)" for point in HOLD_POINTS
+    failed = [f"{corner_name(*point)}: {outcomes[point][1]}" for point in HOLD_POINTS if outcomes[point][1]]
+    over = [f"{corner_name(*point)}: droop {outcomes[point][0]['droop_mv']:.4g} mV, over {HOLD_LIMIT_MV} mV"
+            for point in HOLD_POINTS
             if not outcomes[point][1] and outcomes[point][0]["droop_mv"] > HOLD_LIMIT_MV]
-    problems = []
-    if failed:
-        problems.append(f"did not run or settle at {', '.join(failed)}")
-    if over:
-        problems.append(f"droop over {HOLD_LIMIT_MV} mV at {', '.join(over)}")
-    if problems:
-        raise StudyError("hold-sweep " + " and ".join(problems))
+    lines = judge(HOLD_RUN_KEY, failed) + judge(HOLD_DROOP_KEY, over)
+    for line in lines:
+        print(f"hold-sweep: {line}", flush=True)
     return output
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import project_build
-from tallycheck import cli, config, layout, studies
+from tallycheck import cli, config, layout, pending, studies
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -152,6 +152,10 @@ def standin_kit(tmp_path, monkeypatch):
             (build / "extracted" / f"{cell}.spice").write_text(standin_gate(cell))
 
     monkeypatch.setattr(layout, "run_extract", standin_extract)
+
+    # a pending list of the test's own, with no rows
+    (tmp_path / "pending").write_text("")
+    monkeypatch.setattr(pending, "PENDING", str(tmp_path / "pending"))
     with project_build(build):
         yield tmp_path
 
@@ -201,11 +205,28 @@ def test_kit_compare_on_stand_ins(standin_kit):
 
 def test_kit_compare_fails_on_slow_precharge(standin_kit):
     netlist = decoder_from_gates(standin_kit / "decoder.spice", "3k")
-    with pytest.raises(studies.StudyError, match=r"precharge time of tc_bdec3_1 at ss_100C_1v60 is "
-                                                 r"0\.\d+ ns, over the limit of 0\.60 ns") as caught:
+    with pytest.raises(pending.PendingError, match=r"study:kit_compare:precharge is missed and not in .*\n"
+                                                   r"  precharge time of tc_bdec3_1 at ss_100C_1v60 is "
+                                                   r"0\.\d+ ns, over the limit of 0\.60 ns") as caught:
         studies.kit_compare(netlist, 2)
     print(caught.value)
     assert (standin_kit / "build" / "studies" / "kit_compare.txt").is_file()
+
+
+def test_kit_compare_prints_a_listed_miss(standin_kit, capsys):
+    (standin_kit / "pending").write_text("study:kit_compare:precharge   stand-in row\n")
+    netlist = decoder_from_gates(standin_kit / "decoder.spice", "3k")
+    studies.kit_compare(netlist, 2)
+    printed = capsys.readouterr().out
+    assert re.search(r"listed miss study:kit_compare:precharge: precharge time of tc_bdec3_1 at ss_100C_1v60 "
+                     r"is 0\.\d+ ns, over the limit", printed)
+
+
+def test_kit_compare_fails_on_a_row_it_does_not_need(standin_kit):
+    (standin_kit / "pending").write_text("study:kit_compare:precharge   stand-in row\n")
+    netlist = decoder_from_gates(standin_kit / "decoder.spice", "1.5k")
+    with pytest.raises(pending.PendingError, match="nothing under it is missed: remove the row"):
+        studies.kit_compare(netlist, 2)
 
 
 def test_kit_compare_fails_on_wrong_function(standin_kit):
@@ -313,12 +334,23 @@ def test_hold_sweep_fails_over_the_limit(standin_kit):
     # D3 droops by 1 mV a degree from -50 C, so every 100 C point is over 100 mV
     netlist = standin_kit / "decoder.spice"
     netlist.write_text(stand_in({(2, 3): "0.001 * (temper + 50)"}))
-    with pytest.raises(studies.StudyError, match="droop over 100 mV at") as caught:
+    with pytest.raises(pending.PendingError, match="study:hold_sweep:droop is missed and not in") as caught:
         studies.hold_sweep(netlist, 2)
     print(caught.value)
     assert str(caught.value).count("100C") == 6
+    assert str(caught.value).count("over 100 mV") == 6
     text = (standin_kit / "build" / "studies" / "hold_sweep.txt").read_text()
     assert text.count("over 100 mV") == 6
+
+
+def test_hold_sweep_prints_listed_misses(standin_kit, capsys):
+    (standin_kit / "pending").write_text("study:hold_sweep:droop   stand-in row\n")
+    netlist = standin_kit / "decoder.spice"
+    netlist.write_text(stand_in({(2, 3): "0.001 * (temper + 50)"}))
+    studies.hold_sweep(netlist, 2)
+    printed = capsys.readouterr().out
+    assert printed.count("listed miss study:hold_sweep:droop: ") == 6
+    assert "listed miss study:hold_sweep:droop: tt_100C_1v80: droop 150 mV, over 100 mV" in printed
 
 
 @pytest.mark.parametrize("droop, passes", [(0.0995, True), (0.1005, False)])
@@ -329,7 +361,7 @@ def test_hold_sweep_limit(standin_kit, droop, passes):
         table = studies.hold_sweep(netlist, 2)
         assert table.read_text().count(" pass") == 16
         return
-    with pytest.raises(studies.StudyError, match="droop over 100 mV at") as caught:
+    with pytest.raises(pending.PendingError, match="study:hold_sweep:droop is missed and not in") as caught:
         studies.hold_sweep(netlist, 2)
     print(caught.value)
     assert str(caught.value).count("100.5 mV") == 16
@@ -338,8 +370,9 @@ def test_hold_sweep_limit(standin_kit, droop, passes):
 def test_hold_sweep_fails_when_not_settled(standin_kit):
     netlist = standin_kit / "decoder.spice"
     netlist.write_text(stand_in({(5, 3): "0.005 * log10(1 + time / 1e-6)"}))
-    with pytest.raises(studies.StudyError, match="did not run or settle at tt_n40C_1v80") as caught:
+    with pytest.raises(pending.PendingError, match="study:hold_sweep:not_run is missed and not in") as caught:
         studies.hold_sweep(netlist, 2)
+    assert "tt_n40C_1v80: ngspice reported" in str(caught.value)
     print(caught.value)
     text = (standin_kit / "build" / "studies" / "hold_sweep.txt").read_text()
     assert text.count("failed: ngspice reported") == 16

@@ -1,5 +1,6 @@
 """Measurement tests on synthetic waveforms and small ngspice runs."""
 
+import re
 import shutil
 import subprocess
 
@@ -265,11 +266,13 @@ def test_precharge_limit(seconds, passes):
     found = studies.precharge_time(time, cp, line, VDD, 1e-9, "D7")
     print(f"precharge {found * 1e9:.4f} ns, set to {seconds * 1e9:.3f} ns")
     assert found * 1e9 == pytest.approx(seconds * 1e9, abs=1e-5)
-    if passes:
-        assert studies.check_precharge([0.3e-9, found], "ss_100C_1v60") == found
-    else:
-        with pytest.raises(studies.StudyError, match=r"0\.601 ns, over the limit of 0\.60 ns"):
-            studies.check_precharge([found, 0.3e-9], "ss_100C_1v60")
+    for times in ([0.3e-9, found], [found, 0.3e-9]):
+        slowest, misses = studies.check_precharge(times, "ss_100C_1v60")
+        assert slowest == found
+        if passes:
+            assert misses == []
+        else:
+            assert len(misses) == 1 and re.search(r"0\.601 ns, over the limit of 0\.60 ns", misses[0])
 
 
 def test_precharge_that_never_ends_raises():

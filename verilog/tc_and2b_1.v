@@ -21,8 +21,8 @@ module tc_and2b_1 (
     assign X = ~A_N & B;
 
     specify
-        (A_N => X) = (0.152, 0.161);
-        (B => X) = (0.091, 0.130);
+        (A_N => X) = (0.169, 0.181);
+        (B => X) = (0.100, 0.142);
     endspecify
 
 endmodule

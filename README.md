@@ -45,7 +45,7 @@ Place and route tc_link_check with every listed cell into build/block/ (doc/bloc
 
     make block
 
-Run the decoder's studies on its extracted netlist: the comparison with the kit's sky130_fd_sc_hd gates (the kit's layouts, extracted as the library is), the hold sweep over 16 corner points and the stuck-on stack nfet of the design review (each writes a table to build/studies/):
+Run the decoder's studies on its extracted netlist: the comparison with the kit's sky130_fd_sc_hd gates (the kit's layouts, extracted as the library is), the hold sweep over 16 corner points and the stuck-on stack nfet of the design review (each writes a table to build/studies/). A study's miss that stands in signoff/pending is printed as a listed miss and does not stop the run, a miss that is not listed fails it, and so does a row under which nothing is missed:
 
     make studies
 
