@@ -110,13 +110,13 @@ After the flow, the step checks where the routing went. Every shape of the top c
    * - instances
      - 186: cp_gate, decoder, 19 sky130_fd_sc_hs__tapvpwrvgnd_1 and 165 fill cells
    * - routing shapes in the top cell and via cells
-     - 36 on met1, 38 on met2, 38 on met3, 5 on met4, 3 on met5, 1 on li1
-   * - flow time, 8 cores
-     - 142 s
+     - 30 on met1, 44 on met2, 36 on met3, 5 on met4, 3 on met5, 1 on li1
+   * - flow time, 6 cores
+     - 55 s
    * - sign-off routed check
      - DRC clean in Magic and KLayout, LVS 78 devices match, both cells as now drawn
 
-The flow time is the one that ``python3 -m tallycheck block`` printed for the run above on this machine. In clean-clone runs of .ci/run the flow took 122 s on 8 cores and 164 s pinned to 2 cores, and the CI log prints the whole step as "stage block".
+The figures are those that ``python3 -m tallycheck block`` printed in the clean-clone .ci/run pinned to six cores (taskset) for the commit that signed off every cell on RC, with the decoder's CP strap. The same commit's run pinned to 2 cores took 49 s for the flow, and the CI log prints the whole step as "stage block". Clean-clone runs before that commit took 122 s on 8 cores and 164 s on 2 for the flow.
 
 Timing
 ------

@@ -71,7 +71,7 @@ A worker keeps its cell and corner while they have chunks left. It then moves to
 
 The step prints the transients, model loads and CPU-seconds of ngspice when it ends. Every transient starts from an operating point, so the same netlist gives the same tables however the chunks fall to the workers.
 
-The library is now characterised on its RC netlists. ``python3 -m tallycheck characterise`` on them, with eight workers on the development machine and the decoder with its CP strap, ran 4368 transients with 15 model loads in 1497 CPU-s of ngspice and 216 s, 0.34 CPU-s a transient. The table below gives the runs on the C-only netlists that the step used before.
+The library is now characterised on its RC netlists. ``python3 -m tallycheck characterise`` on them, with eight workers on the development machine and the decoder with its CP strap, ran 4368 transients with 15 model loads in 1497 CPU-s of ngspice and 216 s, 0.34 CPU-s a transient. In the clean-clone .ci/run of the same commit the stage took 296 s pinned to six cores and 760 s pinned to two (taskset). The table below gives the runs on the C-only netlists that the step used before.
 
 .. list-table:: Runs of the characterise and kit-reference steps on the development machine, with the C-only netlists
    :header-rows: 1
