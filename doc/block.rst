@@ -116,7 +116,7 @@ After the flow, the step checks where the routing went. Every shape of the top c
    * - sign-off routed check
      - DRC clean in Magic and KLayout, LVS 78 devices match, both cells as now drawn
 
-The figures are those that ``python3 -m tallycheck block`` printed in the clean-clone .ci/run pinned to six cores (taskset) for the commit that signed off every cell on RC, with the decoder's CP strap. The same commit's run pinned to 2 cores took 49 s for the flow, and the CI log prints the whole step as "stage block". Clean-clone runs before that commit took 122 s on 8 cores and 164 s on 2 for the flow.
+The figures are those that ``python3 -m tallycheck block`` printed in the clean-clone .ci/run pinned to six cores (taskset) of commit 89f2253, with the decoder's CP strap. The same commit's run pinned to 2 cores took 49 s for the flow, and the CI log prints the whole step as "stage block". Clean-clone runs before that commit took 122 s on 8 cores and 164 s on 2 for the flow.
 
 Timing
 ------

@@ -71,7 +71,7 @@ A worker keeps its cell and corner while they have chunks left. It then moves to
 
 The step prints the transients, model loads and CPU-seconds of ngspice when it ends. Every transient starts from an operating point, so the same netlist gives the same tables however the chunks fall to the workers.
 
-The library is now characterised on its RC netlists. ``python3 -m tallycheck characterise`` on them, with eight workers on the development machine and the decoder with its CP strap, ran 4368 transients with 15 model loads in 1497 CPU-s of ngspice and 216 s, 0.34 CPU-s a transient. In the clean-clone .ci/run of the same commit the stage took 296 s pinned to six cores and 760 s pinned to two (taskset). The table below gives the runs on the C-only netlists that the step used before.
+The library is now characterised on its RC netlists. ``python3 -m tallycheck characterise`` on them, with eight workers on the development machine and the decoder with its CP strap, ran 4368 transients with 15 model loads in 1497 CPU-s of ngspice and 216 s, 0.34 CPU-s a transient. In the clean-clone .ci/run of commit 89f2253 the stage took 296 s pinned to six cores and 760 s pinned to two (taskset). The table below gives the runs on the C-only netlists that the step used before.
 
 .. list-table:: Runs of the characterise and kit-reference steps on the development machine, with the C-only netlists
    :header-rows: 1
@@ -299,7 +299,7 @@ On the RC netlist a transient still takes 0.38 CPU-s, against the 0.2 that the b
 Agreement with sign-off
 -----------------------
 
-Sign-off's arcs check simulates the tables again at chosen grid points with its own benches and Gear integration. In a run of ``signoff run signoff/tallycheck.toml`` on the RC netlists, with the libraries that ``make characterise`` wrote from them for the commit that signed off every cell with wire resistance, it checked 326 delays and slews of tc_bdec3_1 and tc_and2b_1 at both corners. Every one lay within 0.6 ps or 0.5% of its runs: the largest share was 0.42% (a slew of 81.16 ps against 80.82 ps), and the largest difference 1.2 ps (a slew of 784.6 ps against 783.4 ps, 0.15%). The energies of the library were 2.1% below to 1.2% above sign-off's, which takes the supplies over a window of its own, against a bar of a factor of 1.35. On the C-only netlists, at the end of the clean-clone .ci/run of commit 05b770f, the 344 delays and slews checked then lay within 0.51% or 1.0 ps and the energies 0.4 to 5.1% below. The pin capacitances lie within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
+Sign-off's arcs check simulates the tables again at chosen grid points with its own benches and Gear integration. In a run of ``signoff run signoff/tallycheck.toml`` on the RC netlists, with the libraries that ``make characterise`` wrote from them at commit 89f2253, it checked 326 delays and slews of tc_bdec3_1 and tc_and2b_1 at both corners. Every one lay within 0.6 ps or 0.5% of its runs: the largest share was 0.42% (a slew of 81.16 ps against 80.82 ps), and the largest difference 1.2 ps (a slew of 784.6 ps against 783.4 ps, 0.15%). The energies of the library were 2.1% below to 1.2% above sign-off's, which takes the supplies over a window of its own, against a bar of a factor of 1.35. On the C-only netlists, at the end of the clean-clone .ci/run of commit 05b770f, the 344 delays and slews checked then lay within 0.51% or 1.0 ps and the energies 0.4 to 5.1% below. The pin capacitances lie within 4% of the top of sign-off's range over side states, because the library takes the largest state at its own grid point.
 
 The kit reference
 -----------------

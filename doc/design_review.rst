@@ -63,7 +63,7 @@ The failing cases and fixes in this table give the review's own figures, from "D
      - Each ngspice process spends about 8 s loading the models, so one job per grid point would take about 93 hours for tc_bthr7_1.
      - high
      - One process per cell and corner (or pin) loops over points and states in its control block. Side states are searched at one point.
-     - the characterise stage time in the CI log (760 s on the RC netlists in a clean-clone .ci/run pinned to 2 cores, and 296 s on 6, for the commit that signed off every cell on RC; the budget row of the pending list holds the figures)
+     - the characterise stage time in the CI log (760 s on the RC netlists in a clean-clone .ci/run pinned to 2 cores, and 296 s on 6, at commit 89f2253; the budget row of the pending list holds the figures)
    * - 10
      - With the paper's sizing at L = 1 um tc_bthr7_1 is about 70 um wide, more than the 27.5 um between taps.
      - high
