@@ -135,7 +135,7 @@ The benchmark
 
 Each setting runs in a session of its own, and its CPU time is that of its ngspice process less that of a session which only loads the models and the circuit. CPU time varied by up to a factor of 2 between the benchmark runs made for this page, on the same decks on this shared machine, so every setting runs three times and the least time counts. The time points a transient do not vary, and they are given beside it. The table gives the largest difference of every delay, slew and energy from the reference, and whether every delay and slew lies within 0.6 ps or 0.5% of the landed setting, whose integration is sign-off's.
 
-.. list-table:: ``python3 -m tallycheck benchmark --workers 4 --repeats 3`` on the development machine, with the C-only netlist then in build/extracted/ and the RC netlist from ``python3 -m tallycheck extract --parasitics rc`` then in build/extracted_rc/, of the same layout as today
+.. list-table:: ``python3 -m tallycheck benchmark --workers 4 --repeats 3`` on the development machine, with the C-only netlist then in build/extracted/ and the RC netlist from ``python3 -m tallycheck extract --parasitics rc`` then in build/extracted_rc/, of the decoder with its CP poly spine, at commit 37e858e
    :header-rows: 1
 
    * - Netlist
