@@ -2,7 +2,7 @@
 
 import sys
 
-# gate length of every device, um
+# gate length unless the writer gives one, um
 LENGTH = 0.15
 
 # terminal offsets of the kit symbols, from the symbol origin
@@ -28,7 +28,7 @@ def port_pins(ports):
     return lines
 
 
-def device(kind, name, x, y, nets, width, mult=1):
+def device(kind, name, x, y, nets, width, mult=1, length=LENGTH, fingers=1):
     lines = []
 
     # label every terminal through a short wire
@@ -42,9 +42,9 @@ def device(kind, name, x, y, nets, width, mult=1):
 
     lines.append(f"C {{sky130_fd_pr/{kind}_01v8.sym}} {x} {y} 0 0 {{name={name}")
     lines += [
-        f"L={LENGTH}",
+        f"L={length}",
         f"W={width}",
-        "nf=1",
+        f"nf={fingers}",
         f"mult={mult}",
         "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"",
         "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
@@ -59,10 +59,15 @@ def device(kind, name, x, y, nets, width, mult=1):
     return lines
 
 
-def write(schematic, lines):
+def write(schematic, lines, check=None):
     """Write the schematic, or with --check only compare it with the file."""
     text = "\n".join(lines) + "\n"
-    if sys.argv[1:] == ["--check"]:
+    if check is None:
+        check = sys.argv[1:] == ["--check"]
+    if check:
+        if not schematic.is_file():
+            print(f"{schematic} not found")
+            return 1
         if schematic.read_text() != text:
             print(f"{schematic} differs from its writer's output")
             return 1
