@@ -74,8 +74,8 @@ def read_layout(path=None):
 
 
 def finger_limit(layout):
-    """The widest finger whose gate, contacted at one end, stays within poly_run of its poly contact."""
-    return round(layout["poly_run"] - PAD_TO_DIFF - POLY_ENDCAP, 3)
+    """The widest finger whose gate, contacted at both ends, stays within poly_run of a poly contact."""
+    return round(2 * (layout["poly_run"] - PAD_TO_DIFF - POLY_ENDCAP), 3)
 
 
 def track_pitch_of_platform():
@@ -157,14 +157,21 @@ def pack(devices, shapes, length, layout):
 
 
 def device_row_height(row, shapes, track_pitch, layout):
-    """Tie strip, diffusion and gate pads, then one met1 track for each net of the row."""
+    """Height, met1 tracks, tracks in a channel of their own and widest finger of one device row."""
     nets = set(SUPPLIES)
     for device in row["devices"]:
         nets.update((device.drain, device.gate, device.source))
     widest = max(shapes[device.name][0] for device in row["devices"])
+
+    # stack tie strip, spacing, finger and pad row
     tie = layout["rule(contact)"] + 2 * TAP_ENCLOSURE
     pads = PAD_TO_DIFF + layout["rule(contact)"] + PAD_ENCLOSURE
-    return tie + DIFF_SPACING + widest + pads + len(nets) * track_pitch, len(nets), widest
+    height = tie + DIFF_SPACING + widest + pads
+
+    # run tracks over the row, the rest in a channel
+    over = math.floor(height / track_pitch + 1e-9)
+    channel = max(0, len(nets) - over)
+    return height + channel * track_pitch, len(nets), channel, widest
 
 
 def place(devices, shapes, sites, site_width, block_row, track_pitch, layout):
@@ -176,10 +183,10 @@ def place(devices, shapes, sites, site_width, block_row, track_pitch, layout):
         if packed is None:
             return None
         for row in packed:
-            height, tracks, widest = device_row_height(row, shapes, track_pitch, layout)
+            height, tracks, channel, widest = device_row_height(row, shapes, track_pitch, layout)
             rows.append({"kind": kind, "devices": [device.name for device in row["devices"]],
                          "length_um": round(row["length"], 3), "height_um": round(height, 3),
-                         "tracks": tracks, "finger_um": widest})
+                         "tracks": tracks, "channel_tracks": channel, "finger_um": widest})
 
     # Add the well gap once, where the pwell rows meet the nwell rows
     kinds = {row["kind"] for row in rows}
@@ -214,21 +221,22 @@ def block_size(devices, site_width, row_height, track_pitch=None, candidates=CAN
     first contact centre, L + 2 (pitch(contact_gate) - 0.075) from contact to contact across a gate of
     length L, and pitch(break) from contact to contact across the diffusion break between devices.
 
-    A gate is contacted at one end, in a pad row between the diffusion and the row's met1 channel, so a
-    finger can be at most poly_run - 0.19 (licon.14) - 0.13 (poly.8) wide (2.18 um for poly_run 2.5) for
-    its poly to stay within poly_run of the contact. A wider device is folded once into two fingers of
-    half its width, source-gate-drain-gate-source, with the two gates at least pitch(padded) apart. Every
-    device of the same group and kind folds with it, so the pull-up, pull-down and replica units keep the
-    same contacts and diffusion. There are never more than two fingers; a finger that is still over the
-    limit is drawn as it is and listed under over_limit.
+    A gate may be contacted at both ends, so a finger can be at most 2 (poly_run - 0.19 (licon.14) -
+    0.13 (poly.8)) wide (4.36 um for poly_run 2.5) for its poly to stay within poly_run of a contact. A
+    wider device is folded once into two fingers of half its width, source-gate-drain-gate-source, with
+    the two gates at least pitch(padded) apart. Every device of the same group and kind folds with it, so
+    the pull-up, pull-down and replica units keep the same contacts and diffusion. There are never more
+    than two fingers; a finger that is still over the limit is drawn as it is and listed under over_limit.
 
     Nfets fill pwell device rows and pfets nwell device rows, in the order given, as many to a row as the
     block width holds. From bottom to top a device row holds a tie strip (tap of a contact and licon.7 on
-    both sides, 0.41 um, to VNB or VPB), diffusion spacing (diff/tap.3, 0.27 um), its widest finger, the
-    pad row (licon.14, the contact and licon.8a, 0.44 um) and a channel of one met1 track at the
-    platform's met1 pitch for each net that a device of the row has on its drain, gate or source, with
-    VPWR and VGND in every row. The pwell rows sit below the nwell rows, and the well gap between them is
-    diff/tap.9 plus diff/tap.8 (0.52 um), as if an ndiff and a pdiff faced each other.
+    both sides, 0.41 um, to VNB or VPB), diffusion spacing (diff/tap.3, 0.27 um), its widest finger and
+    the pad row (licon.14, the contact and licon.8a, 0.44 um). The row has one met1 track for each net
+    that a device of the row has on its drain, gate or source, with VPWR and VGND in every row. As in the
+    library's row cells, the tracks run over the devices at the platform's met1 pitch, so as many tracks
+    as the row's height holds (height / pitch, rounded down) cost nothing, and only the rest are added
+    above the row as a channel of their own. The pwell rows sit below the nwell rows, and the well gap
+    between them is diff/tap.9 plus diff/tap.8 (0.52 um), as if an ndiff and a pdiff faced each other.
 
     The height is rounded up to whole rows. Each candidate width in sites is tried, and the block takes
     the least area whose long side is at most twice its short side (then the squarer, then the narrower).
@@ -274,11 +282,13 @@ def model_text(layout=None, track_pitch=None):
         f"the first contact, L + {2 * layout['pitch(contact_gate)'] - MIN_LENGTH:.2f} um across a gate and "
         f"{layout['pitch(break)']:g} um across a diffusion break). A device wider than "
         f"{finger_limit(layout):g} um, the widest finger whose gate stays within poly_run "
-        f"({layout['poly_run']:g} um) of its one poly contact, is folded into two fingers around one drain "
-        f"contact, and every device of its group and kind folds with it. "
+        f"({layout['poly_run']:g} um) of a poly contact at either end, is folded into two fingers around one "
+        f"drain contact, and every device of its group and kind folds with it. "
         f"Nfets fill pwell rows and pfets nwell rows in the given order. Each row is a tie strip, "
-        f"{DIFF_SPACING:g} um of spacing, its widest finger, a {PAD_TO_DIFF + layout['rule(contact)'] + PAD_ENCLOSURE:.2f} um "
-        f"pad row and a met1 channel of one {track_pitch:g} um track for every net of its devices plus VPWR and VGND. "
+        f"{DIFF_SPACING:g} um of spacing, its widest finger and a "
+        f"{PAD_TO_DIFF + layout['rule(contact)'] + PAD_ENCLOSURE:.2f} um pad row. It has one met1 track for every "
+        f"net of its devices plus VPWR and VGND. The tracks run over the devices at a pitch of {track_pitch:g} um, "
+        f"and only those that do not fit over the row's height are added as a channel of their own. "
         f"The wells are {NDIFF_TO_NWELL + NWELL_ENCLOSURE:.2f} um apart. The height is rounded up to whole rows, "
         f"and the width is the number of sites from {CANDIDATE_SITES.start} to {CANDIDATE_SITES.stop - 1} "
         f"that gives the least area with an aspect ratio of at most {MAX_ASPECT:g}."

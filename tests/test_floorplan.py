@@ -56,7 +56,7 @@ def test_layout_values_are_those_of_tc_tcl():
     assert LAYOUT["pitch(edge)"] == sizing.ROW_EDGE and LAYOUT["pitch(break)"] == sizing.ROW_BREAK
     assert LAYOUT["pitch(contact_gate)"] - floorplan.MIN_LENGTH / 2 == pytest.approx(sizing.CONTACT_TO_GATE)
     print(f"finger limit {floorplan.finger_limit(LAYOUT)} um")
-    assert floorplan.finger_limit(LAYOUT) == pytest.approx(2.5 - 0.19 - 0.13)
+    assert floorplan.finger_limit(LAYOUT) == pytest.approx(2 * (LAYOUT["poly_run"] - 0.19 - 0.13))
 
 
 @pytest.mark.parametrize("line, text", [
@@ -96,35 +96,64 @@ def test_rules_are_those_of_magic():
 
 # the model
 
-def test_hand_worked_block():
+def row_summary(result):
+    return [(row["kind"], row["length_um"], row["height_um"], row["tracks"], row["channel_tracks"])
+            for row in result["row_list"]]
+
+
+def test_hand_worked_block_with_tracks_over_the_rows():
     devices = [
         device("A", "pfet", "G1", 1.0, 0.5),
-        device("C", "pfet", "G3", 3.0, 0.15, "two"),
+        device("C", "pfet", "G3", 5.0, 0.15, "two"),
         device("B", "nfet", "G2", 1.0, 0.5),
     ]
     result = size(devices)
 
-    # C folds into 1.5 um fingers. pfet row: 0.28 + 0.78 + 0.56 + (0.43 + 0.48) + 0.28 = 2.81 um long,
-    # 0.41 + 0.27 + 1.5 + 0.44 + 5 tracks (N G1 G3 VPWR VGND) 1.85 = 4.47 um high. nfet row: 1.34 um long,
-    # 0.41 + 0.27 + 1.0 + 0.44 + 4 tracks 1.48 = 3.60 um. With the 0.52 um well gap 8.59 um is 3 rows
-    # (9.99 um), and 11 sites (5.28 um) is the narrowest width within an aspect ratio of 2.
+    # C folds into 2.5 um fingers. pfet row: 0.28 + 0.78 + 0.56 + (0.43 + 0.48) + 0.28 = 2.81 um long,
+    # 0.41 + 0.27 + 2.5 + 0.44 = 3.62 um high, over which 9 tracks fit, so its 5 (N G1 G3 VPWR VGND) need
+    # no channel. nfet row: 1.34 um long, 0.41 + 0.27 + 1.0 + 0.44 = 2.12 um high, room for 5 tracks and
+    # 4 needed. With the 0.52 um well gap 6.26 um is 2 rows (6.66 um), and 7 sites (3.36 um) is the
+    # narrowest width within an aspect ratio of 2.
     rows = {row["kind"]: row for row in result["row_list"]}
     print(f"{result['rows']} rows by {result['sites']} sites, drawn {result['drawn_height_um']} um, "
-          f"rows {[(row['kind'], row['length_um'], row['height_um'], row['tracks']) for row in result['row_list']]}")
+          f"rows {row_summary(result)}")
     assert result["folded"] == ["C"] and result["over_limit"] == []
-    assert (rows["pfet"]["length_um"], rows["pfet"]["height_um"], rows["pfet"]["tracks"]) == (2.81, 4.47, 5)
-    assert (rows["nfet"]["length_um"], rows["nfet"]["height_um"], rows["nfet"]["tracks"]) == (1.34, 3.6, 4)
-    assert result["drawn_height_um"] == pytest.approx(8.59)
-    assert (result["rows"], result["sites"]) == (3, 11)
-    assert (result["width_um"], result["height_um"], result["area_um2"]) == (5.28, 9.99, pytest.approx(52.747))
+    assert rows["pfet"]["finger_um"] == 2.5
+    assert row_summary(result) == [("nfet", 1.34, 2.12, 4, 0), ("pfet", 2.81, 3.62, 5, 0)]
+    assert result["drawn_height_um"] == pytest.approx(6.26)
+    assert (result["rows"], result["sites"]) == (2, 7)
+    assert (result["width_um"], result["height_um"], result["area_um2"]) == (3.36, 6.66, pytest.approx(22.378))
     assert result["device_rows"] == {"nfet": 1, "pfet": 1}
 
-    # 4 and 5 sites split the pfets over two rows and 4 rows, too tall for the aspect ratio
-    with pytest.raises(floorplan.FloorplanError, match=r"aspect ratio within 2 \(best 5.55 at 5 sites\)"):
+    # 4 and 5 sites split the pfets over two rows and 3 rows, too tall for the aspect ratio
+    with pytest.raises(floorplan.FloorplanError, match=r"aspect ratio within 2 \(best 4.16 at 5 sites\)"):
         size(devices, [4, 5])
     with pytest.raises(floorplan.FloorplanError, match="longer than a row of 2 sites"):
         size(devices, [2])
     print("4 and 5 sites: too tall; 2 sites: too short for a device")
+
+
+def test_hand_worked_block_with_a_channel():
+    devices = [device(f"N{index}", "nfet", f"G{index}", 0.42, 0.15) for index in range(1, 7)]
+
+    # One row at 13 sites: 0.28 + 6 x 0.43 + 5 x 0.56 + 0.28 = 5.94 um long, 0.41 + 0.27 + 0.42 + 0.44 =
+    # 1.54 um of devices, over which 4 tracks fit. Its 9 tracks (N G1 to G6 VPWR VGND) leave 5 for a
+    # channel, so 1.54 + 1.85 = 3.39 um high, just over one row.
+    wide = size(devices, [13])
+    print(f"13 sites: {wide['rows']} rows, rows {row_summary(wide)}")
+    assert row_summary(wide) == [("nfet", 5.94, 3.39, 9, 5)]
+    assert (wide["rows"], wide["sites"], wide["area_um2"]) == (2, 13, pytest.approx(41.558))
+
+    # At 7 sites (3.36 um) three devices fill a 2.97 um row, whose 6 tracks leave 2 for a channel, so
+    # two rows of 1.54 + 0.74 = 2.28 um make 4.56 um, 2 rows. Without the channels they would fit one.
+    # 6 sites holds two devices a row, 3 device rows in 2 rows, 2.88 um wide: too tall.
+    result = size(devices)
+    print(f"{result['rows']} rows by {result['sites']} sites, drawn {result['drawn_height_um']} um, "
+          f"rows {row_summary(result)}")
+    assert row_summary(result) == [("nfet", 2.97, 2.28, 6, 2)] * 2
+    assert result["drawn_height_um"] == pytest.approx(4.56) and result["well_gap_um"] == 0
+    assert (result["rows"], result["sites"]) == (2, 7)
+    assert (result["width_um"], result["height_um"], result["area_um2"]) == (3.36, 6.66, pytest.approx(22.378))
 
 
 def test_fold_just_under_and_over_the_limit():
@@ -136,26 +165,28 @@ def test_fold_just_under_and_over_the_limit():
           f"{limit + 0.005:.3f} um: {over['folded']} folded to {over_row['finger_um']} um, "
           f"{over_row['length_um']} by {over_row['height_um']} um")
 
-    # 0.28 + 0.43 + 0.28 long, 0.41 + 0.27 + 2.18 + 0.44 + 4 tracks 1.48 high
-    assert under["folded"] == [] and (under_row["length_um"], under_row["height_um"]) == (0.99, 4.78)
+    # 0.28 + 0.43 + 0.28 long, 0.41 + 0.27 + 4.36 + 0.44 high, its 4 tracks over the row
+    assert limit == 4.36
+    assert under["folded"] == [] and under_row["finger_um"] == 4.36
+    assert (under_row["length_um"], under_row["height_um"], under_row["channel_tracks"]) == (0.99, 5.48, 0)
 
-    # 0.28 + (0.43 + 0.48) + 0.28 long, 0.41 + 0.27 + 1.095 + 0.44 + 1.48 high
-    assert over["folded"] == ["P"] and over_row["finger_um"] == 1.095
-    assert (over_row["length_um"], over_row["height_um"]) == (1.47, 3.695)
+    # 0.28 + (0.43 + 0.48) + 0.28 long, 0.41 + 0.27 + 2.185 (4.365 / 2 on the grid) + 0.44 high
+    assert over["folded"] == ["P"] and over["over_limit"] == [] and over_row["finger_um"] == 2.185
+    assert (over_row["length_um"], over_row["height_um"], over_row["channel_tracks"]) == (1.47, 3.305, 0)
 
 
 def test_units_fold_together_and_never_past_two_fingers():
     devices = [
-        device("WHOLE", "pfet", "G1", 2.52, 0.54, "network"),
-        device("HALF", "pfet", "G2", 1.26, 0.54, "network"),
-        device("DOWN", "nfet", "G3", 2.1, 1.5, "network"),
-        device("WIDE", "pfet", "G4", 5.04, 1.08, "other"),
+        device("WHOLE", "pfet", "G1", 5.04, 0.54, "network"),
+        device("HALF", "pfet", "G2", 2.52, 0.54, "network"),
+        device("DOWN", "nfet", "G3", 4.2, 1.5, "network"),
+        device("WIDE", "pfet", "G4", 10.08, 1.08, "other"),
     ]
     result = size(devices, range(1, 80))
     shapes = floorplan.fingers_of(devices, floorplan.finger_limit(LAYOUT))
     print(f"folded {result['folded']}, over the limit {result['over_limit']}, fingers {shapes}")
     assert result["folded"] == ["WHOLE", "HALF", "WIDE"]
-    assert shapes == {"WHOLE": (1.26, 2), "HALF": (0.63, 2), "DOWN": (2.1, 1), "WIDE": (2.52, 2)}
+    assert shapes == {"WHOLE": (2.52, 2), "HALF": (1.26, 2), "DOWN": (4.2, 1), "WIDE": (5.04, 2)}
     assert result["over_limit"] == ["WIDE"]
 
 
@@ -213,7 +244,7 @@ def test_garbled_blocks_fail():
         (lambda: size(one, [0, 10]), "candidate widths"),
         (lambda: floorplan.block_size(one, 0, 3.33, 0.37, layout=LAYOUT), "site width = 0"),
         (lambda: floorplan.block_size(one, 0.48, -3.33, 0.37, layout=LAYOUT), "row height = -3.33"),
-        (lambda: size([device("A", "pfet", "G", 2.5, 0.5), device("B", "pfet", "G", 0.5, 0.5)]),
+        (lambda: size([device("A", "pfet", "G", 5.0, 0.5), device("B", "pfet", "G", 0.5, 0.5)]),
          "folds with its group 'one' into 0.25 um fingers"),
     ]
     for call, text in cases:
