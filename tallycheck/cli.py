@@ -86,6 +86,20 @@ def run_stuck_on(args):
     studies.stuck_on(args.netlist, args.workers)
 
 
+def run_decoder_load(args):
+    results = studies.decoder_delays(args.loads, netlist=args.netlist, workers=args.workers, cp_high_ns=args.cp_high)
+    netlist = args.netlist or studies.default_netlist()
+    print(studies.load_table(results, args.loads, netlist, args.cp_high), end="", flush=True)
+
+
+def load_list(text):
+    """Loads in fF, separated by commas."""
+    loads = [measure.to_number(word) for word in text.split(",")]
+    if None in loads:
+        raise argparse.ArgumentTypeError(f"{text}: not numbers in fF separated by commas")
+    return loads
+
+
 def run_sizing(args):
     from tallycheck import sizing
     sizing.run_study(args.workers, args.doc, args.sizes)
@@ -152,6 +166,16 @@ def main(argv=None):
         step.add_argument("--netlist", default=None, help="default: build/extracted/tc_bdec3_1.spice")
         step.add_argument("--workers", type=int, default=None, help="default: the number of CPUs")
         step.set_defaults(func=func)
+
+    step = steps.add_parser("decoder-load", help="tc_bdec3_1's evaluation delay and precharge time on each line "
+                            "at given line loads, at tt and ss")
+    step.add_argument("--loads", type=load_list, required=True, help="eight loads in fF for D0 to D7, "
+                      "separated by commas")
+    step.add_argument("--cp-high", type=float, default=studies.CP_HIGH_NS, help="CP high time in ns, longer where "
+                      "the heaviest line does not fall below 10%% of VPWR in time (default: 8, as decoder_kit.sp)")
+    step.add_argument("--netlist", default=None, help="default: build/extracted/tc_bdec3_1.spice")
+    step.add_argument("--workers", type=int, default=None, help="default: the number of CPUs")
+    step.set_defaults(func=run_decoder_load)
 
     step = steps.add_parser("sizing", help="sizing study of the threshold module into doc/sizing.rst and "
                             "xschem/tc_bthr7_1_sizes.toml")

@@ -1,5 +1,7 @@
 """Decoder studies against the kit and over corners."""
 
+import math
+import numbers
 import os
 import re
 import shutil
@@ -60,6 +62,12 @@ STUCK_DEVICE = ("C0", ("D2", "S2_1"), "sky130_fd_pr__nfet_01v8")
 STUCK_FIGURES = ("faulty_line_mv", "selected_line_mv")
 STUCK_TIMEOUT = 300
 
+# decoder alone at set line loads, with CP high in ns as long as decoder_kit.sp has it
+LOAD_DECK = BENCH_DIR / "decoder_load.sp"
+LOAD_DRIVER = "sky130_fd_sc_hd__inv_1"
+LOAD_TIMEOUT = 900
+CP_HIGH_NS = 8.0
+
 
 class StudyError(Exception):
     pass
@@ -101,15 +109,15 @@ def check_netlist(netlist):
     return netlist
 
 
-def compose_deck(deck, models, process, temp, vdd, includes):
-    """The deck with the models, corner and cells after its title line, as sign-off runs it."""
+def compose_deck(deck, models, process, temp, vdd, includes, parameters=()):
+    """The deck with the models, corner, parameters and cells after its title line, as sign-off runs it."""
     lines = deck.read_text().splitlines()
     header = [
         lines[0],
         f".lib {models} {process}",
         f".temp {temp}",
         f".param vdd={vdd}",
-    ] + [f".include {path}" for path in includes]
+    ] + [f".param {name}={value}" for name, value in parameters] + [f".include {path}" for path in includes]
     return "\n".join(header + lines[1:]) + "\n"
 
 
@@ -148,16 +156,17 @@ def run_ngspice(text, folder, init, timeout):
 class Files:
     """The paths that a run needs, found once before the pool starts."""
 
-    def __init__(self, netlist, deck, includes, folder):
+    def __init__(self, netlist, deck, includes, folder, parameters=()):
         self.netlist = check_netlist(netlist)
         self.deck = project_file(deck)
         self.includes = [self.netlist] + includes
         self.models = kit_path(MODELS, "model library")
         self.init = kit_path(KIT_INIT, "ngspice start-up file")
         self.folder = folder
+        self.parameters = list(parameters)
 
     def run(self, process, temp, vdd, timeout):
-        text = compose_deck(self.deck, self.models, process, temp, vdd, self.includes)
+        text = compose_deck(self.deck, self.models, process, temp, vdd, self.includes, self.parameters)
         folder = self.folder / corner_name(process, temp, vdd)
         return folder, run_ngspice(text, folder, self.init, timeout)
 
@@ -452,15 +461,15 @@ def check_parasitics(netlist, cell, parasitics):
                          f'extracted with parasitics = "{parasitics}"')
 
 
-def extract_kit_gates(parasitics, folder):
-    """The kit's layouts of the reference's gates, extracted as the library is, into a folder apart."""
+def extract_kit_gates(parasitics, folder, gates=KIT_GATES, label="kit-compare"):
+    """The kit's layouts of the gates, extracted as the library is, into a folder apart."""
     folder.mkdir(parents=True, exist_ok=True)
-    configuration = folder / "kit_compare.toml"
+    configuration = folder / f"{label.replace('-', '_')}.toml"
     configuration.write_text(KIT_CONFIGURATION.format(
-        cells=", ".join(f'"{gate}"' for gate in KIT_GATES), parasitics=parasitics))
-    print(f"kit-compare: extracting {' '.join(KIT_GATES)} with parasitics = \"{parasitics}\"", flush=True)
-    netlists = layout.extract_apart(configuration, KIT_GATES, folder)
-    for netlist, gate in zip(netlists, KIT_GATES):
+        cells=", ".join(f'"{gate}"' for gate in gates), parasitics=parasitics))
+    print(f"{label}: extracting {' '.join(gates)} with parasitics = \"{parasitics}\"", flush=True)
+    netlists = layout.extract_apart(configuration, gates, folder)
+    for netlist, gate in zip(netlists, gates):
         check_parasitics(netlist, gate, parasitics)
     return netlists
 
@@ -501,6 +510,93 @@ def kit_compare(netlist=None, workers=None):
         print(f"kit-compare: precharge time of {CELL} at {corner_name(*PRECHARGE_CORNER)} is "
               f"{slowest * 1e9:.3f} ns, within {PRECHARGE_LIMIT * 1e9:.2f} ns", flush=True)
     return output
+
+
+# decoder alone at set line loads
+
+def positive(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and 0 < value < math.inf
+
+
+def check_loads(loads_ff):
+    """Eight positive loads in fF, for D0 to D7."""
+    if isinstance(loads_ff, (str, bytes)) or not hasattr(loads_ff, "__len__"):
+        raise StudyError(f"line loads {loads_ff!r}: not a list of {LINES} numbers in fF")
+    if len(loads_ff) != LINES:
+        raise StudyError(f"{len(loads_ff)} line loads, where D0 to D7 take {LINES}")
+    for line, load in enumerate(loads_ff):
+        if not positive(load):
+            raise StudyError(f"load of D{line} is {load!r}, where it must be a positive number of fF")
+    return [float(load) for load in loads_ff]
+
+
+def load_job(files, process, temp, vdd):
+    folder, _ = files.run(process, temp, vdd, LOAD_TIMEOUT)
+    waves = measure.read_wrdata(folder / "loads.txt")
+    figures = switching_figures(waves, "dut", CELL, vdd)
+
+    # order the codes' figures by line
+    delays, precharges = [None] * LINES, [None] * LINES
+    for code in range(LINES):
+        line = selected_line(code)
+        delays[line] = figures["pin_rise_delay"][code]
+        precharges[line] = figures["precharge"][code]
+    return {"delay": delays, "precharge": precharges}
+
+
+def decoder_delays(loads_ff, corners=KIT_CORNERS, netlist=None, workers=None, cp_high_ns=CP_HIGH_NS):
+    """The decoder's evaluation delay and precharge time on each line at the loads in fF on D0 to D7.
+    Returns {(process, temp, vdd): {"delay": [s per line], "precharge": [s per line]}}."""
+    loads = check_loads(loads_ff)
+    if not positive(cp_high_ns):
+        raise StudyError(f"CP high time {cp_high_ns!r}: not a positive number of ns")
+    corners = [tuple(corner) for corner in corners]
+    if not corners or len({corner_name(*corner) for corner in corners}) != len(corners):
+        raise StudyError(f"corners {corners}: none given, or one given twice")
+    folder = config.build_dir() / "studies" / "decoder_load"
+    parameters = [("high", f"{cp_high_ns:.6g}n")]
+    parameters += [(f"load{line}", f"{load:.6g}f") for line, load in enumerate(loads)]
+    files = Files(netlist or default_netlist(), LOAD_DECK, [], folder, parameters)
+
+    # extract the drivers as the decoder was
+    parasitics = library_parasitics()
+    check_parasitics(files.netlist, CELL, parasitics)
+    files.includes += extract_kit_gates(parasitics, folder / "extracted", (LOAD_DRIVER,), "decoder-load")
+    workers = workers or config.workers_present()
+    print(f"decoder-load: {files.netlist} with " + ", ".join(f"{load:g}" for load in loads)
+          + f" fF on D0 to D7 and CP high for {cp_high_ns:g} ns, at {len(corners)} corners on {workers} workers",
+          flush=True)
+
+    # run the corners
+    outcomes = run_pool(Job(load_job, files), corners, workers, "decoder-load")
+    failed = [f"{corner_name(*point)}: {error}" for point, (_, error, _) in outcomes.items() if error]
+    if failed:
+        raise StudyError("decoder-load could not measure every figure:\n  " + "\n  ".join(failed))
+    return {point: outcomes[point][0] for point in corners}
+
+
+def load_table(results, loads_ff, netlist, cp_high_ns=CP_HIGH_NS):
+    """The delays and precharge times of decoder_delays as a table."""
+    corners = list(results)
+    column = 14
+    lines = [
+        f"# python3 -m tallycheck decoder-load from {netlist}",
+        "",
+        " " * 14 + "".join(f"{corner_name(*corner):>{2 * column}}" for corner in corners),
+        f"{'line':6}{'load fF':>8}" + f"{'delay ps':>{column}}{'precharge ps':>{column}}" * len(corners),
+    ]
+    for line in range(LINES):
+        lines.append(f"{f'D{line}':6}{loads_ff[line]:>8.1f}" + "".join(
+            f"{results[corner]['delay'][line] * 1e12:>{column}.1f}"
+            f"{results[corner]['precharge'][line] * 1e12:>{column}.1f}" for corner in corners))
+    lines.append(f"{'worst':14}" + "".join(
+        f"{measure.worst(results[corner]['delay']) * 1e12:>{column}.1f}"
+        f"{measure.worst(results[corner]['precharge']) * 1e12:>{column}.1f}" for corner in corners))
+    note = ("The delay runs from CP rising through 50% at the decoder's CP pin to the selected line falling through "
+            "50%, and the precharge time from CP falling through 50% at the pin to the line reaching 90% of VPWR. "
+            f"Each input is driven by {LOAD_DRIVER} from a 50 ps ramp, as in {KIT_DECK}, and CP is high for "
+            f"{cp_high_ns:g} ns.")
+    return "\n".join(lines + [""] + textwrap.wrap(note, 110)) + "\n"
 
 
 # hold sweep

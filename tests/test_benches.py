@@ -5,10 +5,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import project_build
-from tallycheck import cli, config, layout, pending, studies
+from tallycheck import cli, config, layout, measure, pending, studies
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -409,3 +410,210 @@ def test_loads_are_read_from_the_kit_deck(tmp_path):
         deck.write_text((ROOT / studies.KIT_DECK).read_text().replace(old, new))
         with pytest.raises(studies.StudyError, match="alter lines do not set one load"):
             studies.deck_loads(deck)
+
+
+# decoder alone at set line loads
+
+LINE_LOADS = [16.5, 16.5, 29.5, 42.5, 55.5, 68.5, 81.5, 94.5]
+LOAD_VECTORS = ["time", "v(r0)", "v(r1)", "v(r2)", "v(rcp)", "v(cp_dut)"] + [f"v(d{line}_dut)" for line in range(8)] \
+    + ["i(vdut)", "i(vdrvdut)"]
+START, SETUP, LOW, RAMP, DRIVER = 1e-9, 3e-9, 9e-9, 50e-12, 0.2e-9
+
+
+def hand_figures(process):
+    """Delay and precharge time of each line in s, set by hand, twice as long at ss."""
+    scale = 2 if process == "ss" else 1
+    return ([scale * (300 + 50 * line) * 1e-12 for line in range(8)],
+            [scale * (400 + 20 * line) * 1e-12 for line in range(8)])
+
+
+def synthetic_run(delays, precharges, vdd, high):
+    """decoder_load.sp's vectors as a piecewise-linear run in which each selected line falls and
+    precharges at the set times from CP at the pin, written out at the corners of the waves only."""
+    slot = SETUP + high + LOW
+    stop = START + 8 * slot
+    points = {name: [(0.0, 0.0)] for name in LOAD_VECTORS[1:]}
+    points["v(rcp)"] = [(0.0, vdd)]
+    for line in range(8):
+        points[f"v(d{line}_dut)"] = [(0.0, vdd)]
+    for code in range(8):
+        begin = START + code * slot
+
+        # change C, whose drivers invert the ramps
+        for bit in range(3):
+            level = vdd * (1 - (code >> bit) % 2)
+            points[f"v(r{bit})"] += [(begin, points[f"v(r{bit})"][-1][1]), (begin + RAMP, level)]
+
+        # raise and drop CP behind its driver
+        rise, fall = begin + SETUP, begin + SETUP + high
+        points["v(rcp)"] += [(rise, vdd), (rise + RAMP, 0.0), (fall, 0.0), (fall + RAMP, vdd)]
+        points["v(cp_dut)"] += [(rise + DRIVER, 0.0), (rise + DRIVER + 2 * RAMP, vdd),
+                                (fall + DRIVER, vdd), (fall + DRIVER + 2 * RAMP, 0.0)]
+
+        # fall and precharge the selected line
+        line = 7 - code
+        middle = rise + DRIVER + RAMP + delays[line]
+        pin_fall = fall + DRIVER + RAMP
+        points[f"v(d{line}_dut)"] += [(middle - RAMP, vdd), (middle + RAMP, 0.0), (pin_fall, 0.0),
+                                      (pin_fall + precharges[line] / 0.9, vdd)]
+    time = np.unique([moment for wave in points.values() for moment, _ in wave] + [stop])
+    columns = [time] + [np.interp(time, *zip(*points[name])) for name in LOAD_VECTORS[1:]]
+    rows = [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    return "\n".join([" ".join(LOAD_VECTORS)] + rows) + "\n"
+
+
+def corner_of(text):
+    """Process, temperature and supply of a composed deck."""
+    process = re.search(r"^\.lib \S+ (\w+)$", text, re.MULTILINE)[1]
+    temp = int(re.search(r"^\.temp (\S+)$", text, re.MULTILINE)[1])
+    vdd = float(re.search(r"^\.param vdd=(\S+)$", text, re.MULTILINE)[1])
+    return process, temp, vdd
+
+
+@pytest.fixture
+def fake_ngspice(standin_kit, monkeypatch):
+    """A runner that writes what the test asks for in place of ngspice, and the decks it was given."""
+    decks = standin_kit / "decks"
+    decks.mkdir()
+    monkeypatch.setattr(studies, "run_ngspice", lambda text, folder, init, timeout: _fake_run(text, folder, decks))
+    return decks
+
+
+def _fake_run(text, folder, decks):
+    process, temp, vdd = corner_of(text)
+    (decks / f"{process}.sp").write_text(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = (decks / "output").read_text() if (decks / "output").is_file() else "synthetic"
+    if output == "synthetic":
+        high = float(re.search(r"^\.param high=(\S+)n$", text, re.MULTILINE)[1]) * 1e-9
+        (folder / "loads.txt").write_text(synthetic_run(*hand_figures(process), vdd, high))
+    elif output != "none":
+        (folder / "loads.txt").write_text(output)
+    return ""
+
+
+@pytest.mark.parametrize("high", [8.0, 20])
+def test_decoder_delays_on_synthetic_runs(standin_kit, fake_ngspice, high):
+    netlist = decoder_from_gates(standin_kit / "decoder.spice")
+    results = studies.decoder_delays(LINE_LOADS, netlist=netlist, workers=2, cp_high_ns=high)
+    assert list(results) == list(studies.KIT_CORNERS)
+    for process, temp, vdd in studies.KIT_CORNERS:
+        delays, precharges = hand_figures(process)
+        found = results[(process, temp, vdd)]
+        print(f"{process}: delays {[round(value * 1e12, 3) for value in found['delay']]} ps, "
+              f"precharge {[round(value * 1e12, 3) for value in found['precharge']]} ps")
+        assert found["delay"] == pytest.approx(delays, abs=1e-15)
+        assert found["precharge"] == pytest.approx(precharges, abs=1e-15)
+
+    # the loads and CP high time reach the deck, with the decoder, the driver and the bench's step
+    text = (fake_ngspice / "ss.sp").read_text()
+    assert text.splitlines()[0] == (ROOT / studies.LOAD_DECK).read_text().splitlines()[0]
+    assert f".param high={high:g}n" in text
+    assert ".param load0=16.5f" in text and ".param load7=94.5f" in text
+    assert f".include {netlist.resolve()}" in text
+    assert re.search(r"^\.include \S+/studies/decoder_load/extracted/sky130_fd_sc_hd__inv_1\.spice$", text,
+                     re.MULTILINE)
+    assert "tran 1p $&stop 0 25p" in text
+    assert "xkit" not in text and "\nop\n" not in text
+
+
+def test_decoder_load_table(standin_kit, fake_ngspice, capsys):
+    netlist = decoder_from_gates(standin_kit / "decoder.spice")
+    loads = ",".join(f"{load:g}" for load in LINE_LOADS)
+    assert cli.main(["decoder-load", "--loads", loads, "--netlist", str(netlist), "--workers", "2"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert re.search(r"^D7 +94\.5 +650\.0 +540\.0 +1300\.0 +1080\.0$", printed, re.MULTILINE)
+    assert re.search(r"^worst +650\.0 +540\.0 +1300\.0 +1080\.0$", printed, re.MULTILINE)
+
+
+@pytest.mark.parametrize("loads, message", [
+    (LINE_LOADS[:7], "7 line loads"),
+    (LINE_LOADS + [20.0], "9 line loads"),
+    ([], "0 line loads"),
+    (LINE_LOADS[:7] + [0], "load of D7 is 0"),
+    ([-16.5] + LINE_LOADS[1:], "load of D0 is -16.5"),
+    (LINE_LOADS[:3] + [float("nan")] + LINE_LOADS[4:], "load of D3 is nan"),
+    (LINE_LOADS[:3] + [float("inf")] + LINE_LOADS[4:], "load of D3 is inf"),
+    (["16.5"] * 8, "load of D0 is '16.5'"),
+    ([True] * 8, "load of D0 is True"),
+    ("16.5,16.5,29.5,42.5,55.5,68.5,81.5,94.5", "not a list of 8 numbers"),
+    (None, "not a list of 8 numbers"),
+])
+def test_decoder_delays_refuse_bad_loads(fake_ngspice, loads, message):
+    with pytest.raises(studies.StudyError, match=re.escape(message)) as caught:
+        studies.decoder_delays(loads, workers=1)
+    print(caught.value)
+    assert not list(fake_ngspice.iterdir())
+
+
+@pytest.mark.parametrize("high", [0, -8, float("nan"), "8"])
+def test_decoder_delays_refuse_a_bad_cp_high_time(fake_ngspice, high):
+    with pytest.raises(studies.StudyError, match="CP high time") as caught:
+        studies.decoder_delays(LINE_LOADS, workers=1, cp_high_ns=high)
+    print(caught.value)
+
+
+def test_decoder_load_command_refuses_bad_loads(capsys):
+    assert cli.main(["decoder-load", "--loads", "16.5,16.5,29.5"]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "3 line loads, where D0 to D7 take 8" in error
+    with pytest.raises(SystemExit):
+        cli.main(["decoder-load", "--loads", "16.5,fast,29.5"])
+    assert "not numbers in fF" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("output, message", [
+    ("none", "loads.txt: not found"),
+    ("", "loads.txt: empty"),
+    (" ".join(LOAD_VECTORS) + "\n", "loads.txt: no data rows"),
+    (" ".join(LOAD_VECTORS) + "\n0 1.8 0\n", "line 2 has 3 values for 16 vectors"),
+    (" ".join(LOAD_VECTORS) + "\n" + " ".join(["0"] * 15 + ["x"]) + "\n", "line 2 holds 'x', not a number"),
+    (" ".join(LOAD_VECTORS[:-1]) + "\n" + " ".join(["0"] * 15) + "\n1e-9 " + " ".join(["0"] * 14) + "\n",
+     "no vector i(vdrvdut)"),
+    (" ".join(LOAD_VECTORS) + "\n" + " ".join(["0"] * 16) + "\n1e-9 " + " ".join(["0"] * 15) + "\n",
+     "0 C changes, 0 CP rises and 0 CP falls"),
+])
+def test_decoder_delays_fail_on_a_bad_run(standin_kit, fake_ngspice, output, message):
+    (fake_ngspice / "output").write_text(output)
+    netlist = decoder_from_gates(standin_kit / "decoder.spice")
+    with pytest.raises(studies.StudyError, match="decoder-load could not measure every figure") as caught:
+        studies.decoder_delays(LINE_LOADS, netlist=netlist, workers=2)
+    print(caught.value)
+    assert str(caught.value).count(message) == 2
+
+
+def test_decoder_delays_fail_on_a_truncated_run(standin_kit, fake_ngspice):
+    text = synthetic_run(*hand_figures("tt"), VDD, 8e-9)
+    (fake_ngspice / "output").write_text(text[:len(text) // 2].rsplit("\n", 1)[0] + "\n")
+    netlist = decoder_from_gates(standin_kit / "decoder.spice")
+    with pytest.raises(studies.StudyError, match="decoder-load could not measure every figure") as caught:
+        studies.decoder_delays(LINE_LOADS, netlist=netlist, workers=2)
+    print(caught.value)
+    assert "where 8 of each were driven" in str(caught.value)
+
+
+def test_decoder_delays_agree_with_kit_compare(standin_kit):
+    # run the kit comparison and the decoder alone on the stand-ins, at the kit deck's line loads
+    netlist = decoder_from_gates(standin_kit / "decoder.spice", "1.5k")
+    studies.kit_compare(netlist, 2)
+    loads = studies.deck_loads(ROOT / studies.KIT_DECK)["lines"]
+
+    # The stand-in decoder is built from nand4_1, which decoder-load does not extract, so give it its own.
+    alone = standin_kit / "decoder_alone.spice"
+    alone.write_text(netlist.read_text() + standin_gate("sky130_fd_sc_hd__nand4_1"))
+    results = studies.decoder_delays(loads, netlist=alone, workers=2)
+    for point in studies.KIT_CORNERS:
+        folder = standin_kit / "build" / "studies" / "kit_compare" / studies.corner_name(*point)
+        figures = studies.switching_figures(measure.read_wrdata(folder / "lines.txt"), "dut", studies.CELL, point[2])
+        for code in range(8):
+            line = 7 - code
+            print(f"{studies.corner_name(*point)} D{line}: delay {results[point]['delay'][line] * 1e12:.2f} "
+                  f"against {figures['pin_rise_delay'][code] * 1e12:.2f} ps, precharge "
+                  f"{results[point]['precharge'][line] * 1e12:.2f} against {figures['precharge'][code] * 1e12:.2f} ps")
+            assert results[point]["delay"][line] == pytest.approx(figures["pin_rise_delay"][code], abs=1e-12)
+            assert results[point]["precharge"][line] == pytest.approx(figures["precharge"][code], abs=1e-12)
+
+    # D7 pulls up 94.5 fF and its own 2 fF through 1.5 kOhm, so it reaches 90% in 2.3 RC
+    assert results[studies.KIT_CORNERS[0]]["precharge"][7] == pytest.approx(2.303 * 1.5e3 * 96.5e-15, rel=0.1)
