@@ -3,7 +3,7 @@ Design review
 
 The plan of the library was reviewed before its cells were drawn. That review looked for failures in ordinary operation, at the limits and mode changes, and in the budgets, and a feasibility run of the flow added three findings of its own. A second review came back to the decoder, the threshold module and the wrapper while the first decoder was being drawn, and a third set of findings (rows 20 to 30) followed once that precharged decoder had been measured. They led to the static decoder that the library has now. This page gives each finding with its fix and the test or run that covers it, and you can repeat every figure with the run named beside it.
 
-The cells so far are the check-bit decoder tc_bdec3_1 and the CP gate tc_and2b_1, both routed in the first cut of tc_link_check, and the threshold module has been sized by the study in doc/sizing.rst. Every other test named below comes with the part that it tests, and until then that part has a row in the pending list.
+The cells so far are the check-bit decoder tc_bdec3_1 and the CP gate tc_and2b_1, both routed in the first cut of tc_link_check, and the threshold module has been sized in two rounds by the study in doc/sizing.rst. Every other test named below comes with the part that it tests, and until then that part has a row in the pending list.
 
 First review
 ------------
@@ -23,7 +23,7 @@ The failing cases and fixes in this table give the review's own figures, from "D
      - At threshold 7 the paper's output inverter has no pm_7 width that works at both tt (16.75 to 19.5 um) and ss (14.5 to 16.75 um) at L = 0.15 um, so 1111111/000 reads 00 at ss or a word of weight 6 escapes at tt.
      - high
      - N is compared with a replica node R (one pull-up unit against one pull-down unit) by a static comparator. pm_i is i - 0.5 units and pm_I one unit.
-     - the sizing study (doc/sizing.rst, python3 -m tallycheck sizing): with the inverter of ratio 2 the pm_7 window is 7.46 to 7.54 um at tt and 6.06 to 6.25 um at ss and empty at ff and sf, so no width serves both; the chosen replica unit keeps 28.8 mV of margin at sf and 62.8 mV at ss on the schematic-level module. The checker bench at tt and ss comes with tc_bthr7_1
+     - the sizing study (doc/sizing.rst, python3 -m tallycheck sizing): with the inverter of ratio 2 the pm_7 window is 7.46 to 7.54 um at tt and 6.06 to 6.25 um at ss and empty at ff and sf, so no width serves both; the replica unit of the second study keeps 23.8 mV of margin at sf and 36.3 mV at ss on the schematic-level module of the chosen design (doc/sizing.rst, second sizing round). The checker bench at tt and ss comes with tc_bthr7_1
    * - 2
      - A non-code word with 1 <= W < m passes through 01 or 10 on its way from 11 to 00, so VALID pulses and DONE latches. 441 of the 896 non-code words are exposed.
      - high
@@ -93,12 +93,12 @@ The failing cases and fixes in this table give the review's own figures, from "D
      - 54 half-unit pmos fingers take 30 to 42 um, more than the 26.88 um limit.
      - high
      - pm_i is drawn as i - 1 whole fingers and one half finger (30 pull-up fingers with pm_I), and the margins are measured again at that unit.
-     - doc/sizing.rst (python3 -m tallycheck sizing): the 44 pfet fingers of the module at the chosen unit take 23.78 um (50 sites) by the row's pitches, and the margins are those of that drawable unit. Sign-off drc and routed come with tc_bthr7_1
+     - The module is now a block-class cell (rows 36 to 40). doc/sizing.rst (python3 -m tallycheck sizing) counts each candidate's block in rows and sites with tallycheck/floorplan.py, and the chosen design takes 12 rows by 42 sites. Sign-off drc and routed come with tc_bthr7_1
    * - 16
      - A replica of one unit gives N - R a sigma of 11.5 mV at tt and 30 mV at ss, so the least margin is only 3.1 to 4.4 sigma.
      - medium
      - R is several whole units placed among the devices of N, and the least margin must be at least 4.5 sigma of N - R plus the comparator offset.
-     - doc/sizing.rst (python3 -m tallycheck sizing), 40 mismatch samples at tt, ss, sf and fs with 4 replica units: the least margin is 1.44 sigma at sf, against 4.5, so the case stays open (pending row study:sizing:margin_sigma). A mismatch run of the checker bench comes with tc_bthr7_1
+     - doc/sizing.rst (python3 -m tallycheck sizing), 100 paired mismatch samples at six corners with 4 replica units: the best candidate reaches 3.36 sigma of the paired decision at ss and -40 C, against 4.5, so the case stays open (pending row study:sizing:margin_sigma). A mismatch run of the checker bench comes with tc_bthr7_1
    * - 17
      - A routed block holding sky130_fd_sc_hs__buf_1 fails at once, because that cell has no netlist on this machine.
      - high
@@ -175,7 +175,7 @@ The first decoder, the precharged design of the checker paper, was measured with
      - The matched delay is checked at tt and ss at 100 C, but the comparator's least overdrive is at ss and -40 C, where a stand-in comparator took 4.94 ns against 0.69 ns for a 20-inverter line. A margin rule of 4.5 sigma plus offset also allows no overdrive at all.
      - high
      - The module's margin must exceed 4.5 sigma plus offset plus a residual overdrive, the delay line is sized for that residual at the slowest corner, and the wrapper bench is repeated at ff, sf, fs and ss at -40 C.
-     - planned: the sizing study's residual (planned:case:residual_overdrive) and the wrapper corner sweep (planned:case:wrapper_corner_sweep)
+     - the second sizing study measures V_res and finds none within its sweep at a matched delay of 5 ns (row 38, planned:case:residual_overdrive); the wrapper corner sweep is planned (planned:case:wrapper_corner_sweep)
    * - 23
      - The smallest useful half keeper (W 0.42, L 2 um) slows evaluation by 12 to 19% over the corners, and its 24 long devices need 61 to 92 sites against 56.
      - medium
@@ -271,6 +271,81 @@ Every cell is now extracted and signed off with wire resistance (``parasitics = 
      - medium
      - N, R and the module's supply straps in met1, every unit and replica unit with the same contacts and diffusion, and the margins measured on the RC netlist.
      - planned with tc_bthr7_1 (planned:case:module_met1_straps): the threshold bench's margins on its RC netlist
+
+Second sizing round
+-------------------
+
+The first sizing study chose a unit that fits one row, at about 2 sigma of mismatch at sf and 1 sigma at ss and -40 C. The architecture then made tc_bthr7_1 a block-class cell with a CP pin and one margin rule. Rows 36 to 40 are those of "Design review of the tallycheck plan", section "The decoder after it was drawn", from the part that follows the first sizing study, and their first column gives that review's figures, which were not run again here. Rows 41 to 47 came from a review of the CP-switched module and its comparator before the second study was built, run on its prototype at schematic level, and their figures are that review's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The 4.5 sigma rule named tt, ss, sf and fs only. At ss and -40 C the first unit keeps 16.4 mV with R at 0.21 V, and the comparator's offset (-5.6 mV mean, 8.5 mV sigma) outweighs the network's 5.7 mV, so the module is at 1.06 sigma there.
+     - high
+     - The rule holds at tt, ss, ff, sf, fs and ss at -40 C. The comparator's systematic offset is designed out by a second stage whose nfet has twice the mirror's W/L at its length and whose pfet matches the tail, and its pair and mirror are drawn 1 to 16 times larger. A unit is kept only if R stays at or above 0.25 V and inside the comparator's input range.
+     - the second sizing study (doc/sizing.rst, python3 -m tallycheck sizing, full run of 2756 s then --reuse): the comparator's mean offset is -0.80 to 0.33 mV over the six corners; the only unit inside the input range at every corner (nfet L 0.5 um) has R at 0.207 V at ss and -40 C, and the units with R above 0.25 V there leave the range at ss and fs; the least margin in sigma of any candidate is 3.36, at ss and -40 C, so the rule is missed (study:sizing:margin_sigma)
+   * - 37
+     - The platform's power grid reaches a macro only on met4 and met5, its met1 followpins stop at the cut rows, and the flow does not run check_power_grid, so a module powered on met1 is left unpowered.
+     - high
+     - The block's own PDN script gives the module's supply pins a grid, the flow runs check_power_grid, and the halo is a few um.
+     - planned with the module in the routed block (planned:block:tc_link_check)
+   * - 38
+     - At exactly 4.5 sigma the worst sample has no overdrive left, and the comparator's output moves from 90% to 10% of VDD over 3.17 mV at sf, so no delay line covers it.
+     - high
+     - One rule: the margin less the adverse mean offset is at least 4.5 sigma of the paired decision plus V_res, the overdrive at which the verdict at the slowest corner settles within the matched delay.
+     - the second sizing study (doc/sizing.rst, python3 -m tallycheck sizing, full run of 2756 s then --reuse): V_res is measured on both sides of the threshold at ss and at ss and -40 C against a matched delay of 5 ns; every candidate has a side at one of those corners whose verdict does not settle within 5 ns at 13 mV, the largest overdrive of the sweep, so no candidate has a V_res and the rule is missed (study:sizing:margin_sigma, planned:case:residual_overdrive)
+   * - 39
+     - Repeating devices in parallel makes a transient 6.6 s instead of 0.8 to 0.9 s, and gives each nm_i several drain contacts, so the planted fault no longer exists.
+     - high
+     - Units are drawn larger, W and L together, which keeps one device and one drain contact for each nm_i.
+     - tests/test_sizing.py (every network device is scaled on the 5 nm grid and there is one device for each nm_i at every scale); the nm_i drain contact fault is planned (planned:fault:nm_drain_contact)
+   * - 40
+     - Moving the square-law fit to moderate overdrive overstates the nfet's current at full drive by 29%, which shifts C_H and C_L by about 18%, while relations (3) and (4) use both devices at full drive.
+     - medium
+     - The full-drive fit is kept, its Vt is named as an effective parameter, and the constant-current threshold (100 nA times W/L) is printed beside it.
+     - the second sizing study (doc/sizing.rst, python3 -m tallycheck sizing, full run of 2756 s then --reuse), Device parameters; tests/test_sizing.py (the constant-current threshold of a synthetic curve against a hand value, and a curve that never reaches the level fails)
+   * - 41
+     - While CP is low the comparator's first-stage output floated and kept the last verdict, so after CP rose Q first showed the previous word's verdict and the new one came 1.5 to 3.4 ns later at tt (up to 19.6 ns at ss).
+     - high
+     - An nfet on CP_N shorts the first stage's two outputs while CP is low, so that each evaluation starts balanced, and the study's delay run measures from CP rising as well as from Dm falling.
+     - the second sizing study (doc/sizing.rst, python3 -m tallycheck sizing, full run of 2756 s then --reuse), Verdict delay. From Dm falling with CP already high, the comparator still starts from the wrong rail, because N has no pull-up until Dm falls, and every candidate is slow there (study:sizing:margin_sigma)
+   * - 42
+     - The tail pfet was in its linear region at every corner, and at ss and fs R lay outside the comparator's input range (tail current 26% and 29% of its largest), so the designed-out offset came back (-2.7 mV at ss).
+     - high
+     - Tail, bias and second-stage pfets four times wider, and the unit screen keeps only units whose R is inside the range at every corner.
+     - the second sizing study (doc/sizing.rst, python3 -m tallycheck sizing, full run of 2756 s then --reuse), The unit (R of each unit and the end of the range at every corner)
+   * - 43
+     - With every D high, the W = 1 state of the module whose I pin is low sits at R and the W = 0 state of the other floats, and in a transient the floating N follows the word before (-0.31 V after a W >= 1 word, so Q reads high and a stuck line escapes).
+     - high
+     - Not fixed: pm_I is still one unit. The study tables both states at the operating point, and the fault campaign is to list the misses.
+     - the second sizing study (doc/sizing.rst, python3 -m tallycheck sizing, full run of 2756 s then --reuse), Select lines stuck high; planned:case:stuck_high_line
+   * - 44
+     - The second stage's nfet is twice the mirror's area, so a larger comparator loads its first stage more while the tail current stays the same, and the verdict slows: 6.47 ns at one times the area and 24.97 ns at four times, at tt.
+     - medium
+     - Not fixed: the study tables the verdict delay of every comparator area. Scaling the tail current with the area is left to the next round.
+     - the second sizing study (doc/sizing.rst, python3 -m tallycheck sizing, full run of 2756 s then --reuse), The design space (nominal delays not settled within 12 ns at tt from four times the area); study:sizing:margin_sigma
+   * - 45
+     - The CP pin's load was not reported: 16.5 fF a module at one times, 317 fF at six times, most of it the replica's nfets, while two modules, the decoder and the delay line share CP from tc_and2b_1.
+     - medium
+     - The study reports the CP pin's capacitance of the chosen design.
+     - the second sizing study (doc/sizing.rst, python3 -m tallycheck sizing, full run of 2756 s then --reuse), Input capacitance; the wrapper bench on the real CP load is planned (planned:bench:wrapper)
+   * - 46
+     - A stall on a non-code word keeps CP high, so the static current flows for the whole stall.
+     - low
+     - The static current with CP high is a recorded figure, per data weight.
+     - the second sizing study (doc/sizing.rst, python3 -m tallycheck sizing, full run of 2756 s then --reuse), Static current; planned:row:static_current
+   * - 47
+     - Q is held high while CP is low, so the cell's function and timing arcs now depend on CP.
+     - low
+     - The Liberty and Verilog views of tc_bthr7_1 take CP as an input.
+     - planned with tc_bthr7_1 (planned:cell:tc_bthr7_1)
 
 Runs on the static decoder
 --------------------------

@@ -102,7 +102,10 @@ def load_list(text):
 
 def run_sizing(args):
     from tallycheck import sizing
-    sizing.run_study(args.workers, args.doc, args.sizes)
+    if args.resume or args.reuse:
+        sizing.resume_study(args.workers, args.doc, args.sizes, reuse=args.reuse)
+    else:
+        sizing.run_study(args.workers, args.doc, args.sizes)
 
 
 def main(argv=None):
@@ -182,6 +185,10 @@ def main(argv=None):
     step.add_argument("--workers", type=int, default=None, help="default: the cores present")
     step.add_argument("--doc", default=None, help="default: doc/sizing.rst")
     step.add_argument("--sizes", default=None, help="default: xschem/tc_bthr7_1_sizes.toml")
+    step.add_argument("--resume", action="store_true",
+                      help="run the verdict delays again on the other runs of the last study in build/sizing")
+    step.add_argument("--reuse", action="store_true",
+                      help="as --resume, but read the delay runs in build/sizing whose decks have not changed")
     step.set_defaults(func=run_sizing)
 
     args = parser.parse_args(argv)

@@ -321,8 +321,7 @@ def main():
     print(model_text(layout, track_pitch), flush=True)
 
     # size the module at each scale
-    unit = sizing.Unit(0.84, 0.18, 0.7, 0.5)
-    devices = sizing.module_devices(unit)
+    devices = sizing.module_devices(sizing.Design(sizing.Unit(0.84, 0.18, 0.7, 0.5)))
     for factor in (1, 2, 3, 4, 6):
         for label, groups in (("every device", None), ("network only", {"network"})):
             size = block_size(scaled(devices, factor, groups), site_width, block_row, track_pitch, layout=layout)

@@ -54,6 +54,8 @@ def table(title, header, rows, corners):
 
 
 def millivolts(value):
+    if math.isinf(value):
+        return "none" if value < 0 else "no bound"
     return f"{value * 1e3:.1f}"
 
 
@@ -62,6 +64,8 @@ def bound(value):
 
 
 def interval(low, high, digits=2):
+    if math.isinf(low):
+        return "none in the sweep"
     upper = "no bound" if math.isinf(high) else f"{high:.{digits}f}"
     text = f"{low:.{digits}f} to {upper}"
     return text + " (empty)" if low > high else text
@@ -81,58 +85,286 @@ def render(study):
     lines = heading("Sizing of the threshold module", "=")
     lines += [f".. Written by {COMMAND} (tallycheck/sizing.py and tallycheck/sizing_report.py).",
               "   Run the study again rather than editing this page.", ""]
-    for section in (summary, device_section, relation_section, bound_section, window_section, replica_section,
-                    margin_section, mismatch_section, stuck_section, current_section, paper_section, sizes_section):
+    for section in (summary, design_section, unit_section, space_section, chosen_section, current_section,
+                    capacitance_section, delay_section, stuck_section, device_section, relation_section,
+                    bound_section, window_section, paper_section, sizes_section):
         lines += section(study)
     return "\n".join(lines).rstrip() + "\n"
 
 
-def least_in_sigma(study):
-    spread = study["mismatch"]
-    corner = min(sizing.MISMATCH_CORNERS, key=lambda each: spread[each]["states"][spread[each]["least"]]["in_sigma"])
-    return corner, spread[corner]["states"][spread[corner]["least"]]["in_sigma"]
+def kilo(value):
+    return f"{value:.0f}"
+
+
+def design_label(design):
+    return f"nfet L {design.unit.n_length:g}, network x{design.scale:g}, comparator x{design.area:g}"
+
+
+def delay_text(value):
+    return "not settled" if math.isinf(value) else f"{value * 1e9:.2f}"
+
+
+def overdrive_text(value):
+    return "none in the sweep" if math.isinf(value) else f"{value * 1e3:.2f} mV"
 
 
 def summary(study):
-    unit, margins = study["unit"], study["margins"]
-    worst = min(sizing.CORNERS, key=lambda corner: margins[corner]["table"]["worst"][0])
-    least = margins[worst]["table"]["worst"][0]
-    loosest, in_sigma = least_in_sigma(study)
-    supply = max(margins[corner]["supply"] for corner in sizing.CORNERS)
-    slowest = max(sizing.LOCKED, key=lambda corner: study["delays"][(corner, sizing.BIAS_LENGTHS[0])]["delay"])
-    delay = study["delays"][(slowest, sizing.BIAS_LENGTHS[0])]["delay"]
+    chosen, design = study["chosen"], study["design"]
+    corners = chosen["corners"]
+    tightest = min(corners, key=lambda corner: corners[corner]["left"])
+    least = min(corners, key=lambda corner: corners[corner]["in_sigma"])
+    static = max(corners[corner]["static"] for corner in corners)
+    idle = max(corners[corner]["idle"] for corner in corners)
+    size = chosen["size"]
     lines = paragraph(
         "The threshold module pulls its node N up through the pfet pm_m of the one low select line Dm and down",
-        "through one nfet unit for each data bit that is high.",
-        "Section 2 of \"New efficient totally self-checking Berger code checkers\" sizes the pull-ups by relation (3),",
-        "so that an inverter reads N.",
-        "This study recomputes that sizing for SKY130, finds whether one pm_7 serves both locked corners with that",
-        "inverter, and sizes the replica design that the module uses instead.",
-        "There a static comparator reads N against a replica node R, made of whole pull-up units against pull-down",
-        "units.")
+        "through one nfet unit for each data bit that is high, and a comparator reads N against a replica node R",
+        "made of whole pull-up units against pull-down units.",
+        "This study chooses the unit, the size of the network's devices and the size of the comparator, so that",
+        f"the least margin of N against R, less the comparator's mean offset where it works against it, is at least",
+        f"{sizing.SIGMA_TARGET} sigma of the paired decision plus the residual overdrive V_res at",
+        f"{corners_text(sizing.RULE_CORNERS)}.",
+        "It also recomputes relation (3) of the checker paper for SKY130 and shows why the paper's inverter is not",
+        "used.")
     lines += paragraph(
         f"You can repeat the study with ``make sizing`` or ``{COMMAND}``, which writes this page and the sizes",
         "file xschem/tc_bthr7_1_sizes.toml.",
         f"The run that wrote this page took {study['seconds']:.0f} s on {study['workers']} workers.",
+        "``--resume`` repeats only the verdict delays and what follows them, on the device, network and comparator",
+        "runs that an earlier full run kept in build/sizing, and ``--reuse`` also reads the delay runs there whose",
+        "decks have not changed.",
+        f"This page was written by {'a run with --reuse' if study.get('reuse') else 'a run with --resume' if study.get('resumed') else 'a full run'}.",
         "Each part runs in its own ngspice process on one thread, with the kit's combined models, and every table",
-        "names the corners that it comes from.",
-        "The result for the chosen unit is below.")
+        "names the corners that it comes from.")
+    verdict = "meets the rule at every corner" if chosen["meets"] else "misses the rule"
     rows = [
-        ["chosen unit", unit.text()],
-        ["least margin of N against R", f"{millivolts(least)} mV at {corner_name(worst)}, against the specification's "
-                                        f"stretch bound of {millivolts(study['margin_bound'])} mV "
-                                        f"({met(least, study['margin_bound'])})"],
-        ["least margin in sigma", f"{in_sigma:.2f} at {corner_name(loosest)}, against the target of "
-                                  f"{sizing.SIGMA_TARGET} ({met(in_sigma, sizing.SIGMA_TARGET)})"],
-        ["largest static current", f"{supply * 1e6:.0f} uA, against the specification's stretch bound of "
-                                   f"{study['current_bound'] * 1e6:.0f} uA "
-                                   f"({met(supply, study['current_bound'], larger=False)})"],
-        ["slowest verdict", f"{delay * 1e9:.2f} ns from Dm passing 50% to the last pass of Q through 50%, at "
-                            f"{corner_name(slowest)}"],
-        [f"one pm_7 for both locked corners with the inverter of ratio {study['ratio']:g}",
-         "yes" if study["one_width"] else "no"],
+        ["chosen design", f"{design.text()} ({verdict})"],
+        ["block", f"{size['rows']} rows by {size['sites']} sites, {size['width_um']:.2f} by {size['height_um']:.2f} um, "
+                  f"{size['area_um2']:.0f} um^2"],
+        ["margin left over the rule", f"{millivolts(corners[tightest]['left'])} mV at {corner_name(tightest)}"
+                                      if math.isfinite(corners[tightest]["left"]) else "none, V_res was not found"],
+        ["least margin in sigma", f"{corners[least]['in_sigma']:.2f} at {corner_name(least)}"],
+        ["V_res", f"{overdrive_text(chosen['v_res'])} at {corner_name(chosen['slowest'])}, for a verdict within "
+                  f"{sizing.MATCHED_DELAY_NS:g} ns"],
+        ["largest static current with CP high", f"{static * 1e6:.0f} uA, against the specification's stretch bound "
+                                                f"of {study['current_bound'] * 1e6:.0f} uA "
+                                                f"({met(static, study['current_bound'], larger=False)})"],
+        ["largest current with CP low", f"{idle * 1e9:.2f} nA"],
+        ["least margin of N against R", f"{millivolts(min(corners[corner]['margin'] for corner in corners))} mV, "
+                                        f"against the stretch bound of {millivolts(study['margin_bound'])} mV"],
     ]
-    return lines + table("Result", ["Figure", "Value"], rows, sizing.CORNERS)
+    return lines + table("Result", ["Figure", "Value"], rows, sizing.RULE_CORNERS)
+
+
+def design_section(study):
+    lines = heading("The module", "-")
+    lines += paragraph(
+        "pm_m is m - 0.5 pfet units, drawn as m - 1 whole fingers and one half finger of half the width.",
+        "pm_0 is a half finger and pm_I one whole finger, and nm_0 to nm_7 are nfet units.",
+        f"R is {sizing.REPLICA_UNITS} whole fingers against {sizing.REPLICA_UNITS} nfet units, so R sits where N sits at",
+        "a pull-down to pull-up ratio of one.",
+        "N is above R while W is below the threshold m + 1 - I, and below R once W reaches it.",
+        "Larger designs draw every network device with its W and L multiplied by the same factor, so each unit",
+        "keeps its current and the module keeps one device, and one drain contact, for each nm_i.")
+    lines += paragraph(
+        "CP switches the module.",
+        "The replica's nfets take CP on their gates, and pm_I is driven by PI = NAND(CP, not I), so that no",
+        "pull-up conducts while CP is low, when every D is high.",
+        "The comparator is a pfet pair with an nfet mirror load, a second stage and an inverter to Q.",
+        "The second stage's nfet has twice the W/L of a mirror device at its length and its pfet matches the tail",
+        "device, so that at N = R the first stage's output sits at the mirror's level, which designs its systematic",
+        "offset out.",
+        "CP turns the bias branch on.",
+        "While CP is low the bias node sits at VPWR, the second stage's output is pulled low so that Q is high, and",
+        "the first stage's two outputs are shorted, so that each evaluation starts from a balanced stage.",
+        f"The pair and mirror are drawn {', '.join(f'{area:g}' for area in sizing.AREAS)} times the area of the first",
+        "design, with their W/L kept.")
+    return lines
+
+
+def unit_section(study):
+    limits = study["limits"]
+    lines = heading("The unit", "-")
+    lines += paragraph(
+        f"The units keep the pfet at {sizing.UNIT_PFET[0]:g}/{sizing.UNIT_PFET[1]:g} um and the nfet at "
+        f"W = {sizing.UNIT_NFET_WIDTH:g} um, and",
+        "vary the nfet's length, which moves R.",
+        f"A unit is kept for the search when R stays at or above {sizing.R_FLOOR:g} V at every corner, clear of",
+        "0.2 V at the lowest, and inside the comparator's input range at every corner.",
+        "The range ends where the comparator's tail current has fallen to",
+        f"{sizing.RANGE_SHARE:.0%} of its largest as the common mode rises.",
+        "Where no unit keeps both, the one with the highest least R among those inside the range is kept.")
+    header = ["Unit"] + [f"R {corner} V" for corner in sizing.CORNERS] + ["kept"]
+    rows = []
+    for row in study["unit_rows"]:
+        rows.append([f"nfet L {row['unit'].n_length:g}"] + [f"{row['replica'][corner]:.3f}" for corner in sizing.CORNERS]
+                    + ["yes" if row["unit"] in study["kept"] else "no"])
+    rows.append(["range ends"] + [f"{limits[corner]:.3f}" for corner in sizing.CORNERS] + [""])
+    return lines + table("R of each unit at one times and the comparator's input range", header, rows,
+                         sizing.CORNERS)
+
+
+def space_section(study):
+    lines = heading("The design space", "-")
+    lines += paragraph(
+        "Every kept unit is run at every network scale with a comparator of every area.",
+        "The margin left is the least margin less the adverse mean offset, less",
+        f"{sizing.SIGMA_TARGET} sigma of the paired decision and V_res, at the corner where that is least.",
+        f"The block is counted by tallycheck/floorplan.py from the devices, and the chosen design is the smallest",
+        f"that meets the rule at every corner within {sizing.AREA_LIMIT:g} um^2, or, if none does, the one with",
+        "the most margin left.",
+        "Delays are the slowest verdict at tt and ss, from CP rising or from Dm falling, nominal and at the rule's",
+        "bound.")
+    header = ["Candidate", "block", "um^2", "least sigma", "left mV", "at", "V_res", "static uA", "CP low nA",
+              "delay tt ns", "delay ss ns", "bound tt ns", "bound ss ns", "Note"]
+    rows = []
+    for row in study["rows"]:
+        corners = row["corners"]
+        least = min(corners, key=lambda corner: corners[corner]["in_sigma"])
+        tightest = min(corners, key=lambda corner: corners[corner]["left"])
+        nominal = {corner: max(each["delay"] for each in row["delays"][corner]["nominal"].values())
+                   for corner in sizing.LOCKED}
+        note = "chosen" if row is study["chosen"] else ("meets" if row["meets"] else "")
+        rows.append([design_label(row["design"]), f"{row['size']['rows']} x {row['size']['sites']}",
+                     kilo(row["area_um2"]), f"{corners[least]['in_sigma']:.2f}", millivolts(row["left"]), tightest,
+                     overdrive_text(row["v_res"]), kilo(max(corners[c]["static"] for c in corners) * 1e6),
+                     f"{max(corners[c]['idle'] for c in corners) * 1e9:.2f}",
+                     delay_text(nominal["tt"]), delay_text(nominal["ss"]), delay_text(row["bound"]["tt"]),
+                     delay_text(row["bound"]["ss"]), note])
+    return lines + table("Every candidate", header, rows, sizing.RULE_CORNERS)
+
+
+def chosen_section(study):
+    chosen = study["chosen"]
+    lines = heading("Margins of the chosen design", "-")
+    lines += paragraph(
+        f"{study['samples']} copies of the network and {study['samples']} copies of the comparator, each device with",
+        "its own mismatch from the kit's _mm corners and a fixed seed for each corner, are paired copy for copy.",
+        "For each state beside a threshold the decision variable is the distance of N - R from the copy's offset,",
+        "on the side that the state asks for.",
+        "The comparator's offsets are taken at the replica level of the unit at one times.",
+        "The table gives the state of least margin in sigma at each corner, with the sigma of N - R, the sigma of",
+        "the offset and their root sum of squares beside the paired sigma, and the wrong decisions over every",
+        "state and copy.")
+    header = ["Corner", "state", "margin mV", "offset mean mV", "paired sigma mV", "sigma N - R mV",
+              "sigma offset mV", "root sum of squares mV", "in sigma", "left over the rule mV", "wrong decisions"]
+    rows = []
+    for corner in sizing.RULE_CORNERS:
+        found = chosen["corners"][corner]
+        state = found["least_state"]
+        rows.append([corner_name(corner), state_text(found["least"]), millivolts(state["margin"]),
+                     f"{found['offset_mean'] * 1e3:.2f}", f"{state['sigma'] * 1e3:.2f}",
+                     f"{state['sigma_network'] * 1e3:.2f}", f"{state['sigma_offset'] * 1e3:.2f}",
+                     f"{state['rss'] * 1e3:.2f}", f"{found['in_sigma']:.2f}", millivolts(found["left"]),
+                     f"{found['wrong']} of {found['decisions']}"])
+    return lines + table("Least margin in sigma of the chosen design", header, rows, sizing.RULE_CORNERS)
+
+
+def current_section(study):
+    chosen = study["chosen"]
+    lines = heading("Static current", "-")
+    lines += paragraph(
+        "While CP is high the module draws static current whenever a pull-up and a pull-down conduct, and in the",
+        "replica and the comparator.",
+        "The table gives the largest over the legal inputs of each data weight W, and the largest with CP low",
+        "over every X low or high and either I, which is leakage.",
+        "The comparator's share is the mean over its mismatch copies.")
+    rows = []
+    for w in range(sizing.Q + 1):
+        rows.append([str(w)] + [kilo(chosen["static_rows"][corner][w] * 1e6) for corner in sizing.RULE_CORNERS])
+    rows.append(["CP low, nA"] + [f"{chosen['corners'][corner]['idle'] * 1e9:.2f}" for corner in sizing.RULE_CORNERS])
+    return lines + table("Static current in uA of the chosen design by data weight",
+                         ["W"] + list(sizing.RULE_CORNERS), rows, sizing.RULE_CORNERS)
+
+
+def capacitance_section(study):
+    chosen = study["chosen"]
+    lines = heading("Input capacitance", "-")
+    lines += paragraph(
+        f"At {corner_name(sizing.CAPACITANCE_CORNER)} each D line falls in turn with every X low and the I pin high,",
+        "then each X rises with D7 low, and CP rises with every D high.",
+        "The capacitance is the charge that the input's source delivers over its edge and the settling after it,",
+        "over VDD.")
+    estimate = sizing.line_gate_estimate(study["devices"], sizing.Q)
+    lines += paragraph(
+        f"As a hand check, the pfets on D7 have {estimate / sizing.OXIDE_PERMITTIVITY * sizing.PFET_TOX * 1e12:.2f}",
+        f"um^2 of gate, which at Cox for the kit's {sizing.PFET_TOX * 1e9:g} nm oxide is {estimate * 1e15:.1f} fF.",
+        f"The {chosen['capacitance']['D7'] * 1e15:.1f} fF measured is less, because each device is off for part of",
+        "the swing.")
+    rows = [[name, f"{value * 1e15:.1f}"] for name, value in chosen["capacitance"].items()]
+    return lines + table("Input capacitance of the chosen design in fF", ["Input", "fF"], rows,
+                         [sizing.CAPACITANCE_CORNER])
+
+
+def delay_section(study):
+    chosen = study["chosen"]
+    lines = heading("Verdict delay", "-")
+    lines += paragraph(
+        "The delay run takes the states of the slowest verdicts in turn, each from the precharge state (CP low,",
+        f"every D high, X and I set for {sizing.PRECHARGE_NS:g} ns).",
+        f"Once Dm falls with CP still low and CP rises {sizing.CP_LEAD_NS:g} ns later, and once CP rises first and",
+        f"Dm falls {sizing.CP_LEAD_NS:g} ns later.",
+        f"Q drives {sizing.Q_LOAD_FF} fF, and the delay runs from CP or Dm passing 50% to the last pass of Q through 50%.",
+        "Copies of the module with an offset between N and the comparator leave each overdrive of the sweep at the",
+        "corner's state of least margin where Q must be high, and at the one where Q must be low.",
+        f"V_res is the least overdrive at which both verdicts settle within {sizing.MATCHED_DELAY_NS:g} ns at",
+        f"{corners_text(sizing.SLOW_CORNERS)}, taken at the corner that needs more, and a module at the rule's",
+        "bound is one with V_res left on the slower side.")
+    rows = []
+    for corner in sizing.DELAY_CORNERS:
+        figures = chosen["delays"][corner]
+        rows.append([corner_name(corner), delay_text(figures["nominal"]["cp"]["delay"]),
+                     state_text(figures["nominal"]["cp"]["state"]), delay_text(figures["nominal"]["dm"]["delay"]),
+                     state_text(figures["nominal"]["dm"]["state"]),
+                     delay_text(chosen["bound"][corner])])
+    lines += table("Slowest verdict of the chosen design in ns",
+                   ["Corner", "from CP", "state", "from Dm", "state", "at the rule's bound"], rows, sizing.DELAY_CORNERS)
+    header = ["Overdrive mV"]
+    for corner in sizing.DELAY_CORNERS:
+        for direction in sizing.SIDES:
+            state = chosen["delays"][corner]["sides"][direction]["state"]
+            header.append(f"{corner}, Q {'high' if direction > 0 else 'low'}, {state_text(state)}")
+    rows = []
+    for index, overdrive in enumerate(sizing.OVERDRIVES):
+        rows.append([f"{overdrive * 1e3:g}"] + [delay_text(chosen["delays"][corner]["sides"][direction]["sweep"][index][1])
+                                                for corner in sizing.DELAY_CORNERS for direction in sizing.SIDES])
+    lines += table("Verdict delay in ns against the overdrive at the states of least margin", header, rows,
+                   sizing.DELAY_CORNERS)
+    decoder = study["decoder"]
+    lines += paragraph(
+        "The decoder's evaluation delay at the chosen module's line loads comes from the decoder bench",
+        "(benches/decoder_load.sp, the function behind python3 -m tallycheck decoder-load), with",
+        f"{sizing.LINE_WIRE_FF:g} fF of wire and {sizing.MODULES_ON_LINE} modules on each line.")
+    rows = []
+    for line in range(sizing.Q + 1):
+        cells = [f"D{line}", f"{study['loads'][line]:.1f}"]
+        for point, found in decoder.items():
+            cells += [f"{found['delay'][line] * 1e12:.0f}", f"{found['precharge'][line] * 1e12:.0f}"]
+        rows.append(cells)
+    header = ["Line", "load fF"]
+    for point in decoder:
+        header += [f"evaluation ps {studies.corner_name(*point)}", f"precharge ps {studies.corner_name(*point)}"]
+    return lines + table("The decoder at the chosen module's line loads", header, rows, sizing.LOCKED)
+
+
+def stuck_section(study):
+    chosen = study["chosen"]
+    lines = heading("Select lines stuck high", "-")
+    lines += paragraph(
+        "A select line stuck high (Appendix A.1, item 2, of the checker paper) or a stuck-on pull-up of a line",
+        "leaves every D high while CP is high.",
+        "With the I pin low and W = 1, pm_I meets one pull-down unit, which is R's own ratio, so N sits on R and the",
+        "comparator's offset decides.",
+        "With the I pin high and W = 0 no device drives N, and the operating point below is set by leakage, which a",
+        "floating N reaches only over a time that this study does not run.")
+    rows = []
+    for state in sizing.stuck_states():
+        for corner in sizing.RULE_CORNERS:
+            difference, high = chosen["stuck"][corner][state]
+            rows.append([f"I = {state[1]}, W = {state[2]}", corner_name(corner), f"{difference * 1e3:.2f}",
+                         "high" if high else "low"])
+    return lines + table("Every D high on the nominal chosen design", ["State", "Corner", "N - R mV", "Q"], rows,
+                         sizing.RULE_CORNERS)
 
 
 def device_section(study):
@@ -150,6 +382,10 @@ def device_section(study):
         f"The second method fits the linear region at a Vds of {sizing.LINEAR_VDS * 1e3:g} mV, from the tangent at",
         "the largest transconductance.",
         "KP is in uA/V^2 and Vt in V, the pfet's with its sign.",
+        "Relations (3) and (4) use both devices at full gate drive, so the full-drive fit is the one they take.",
+        "Its Vt is an effective parameter of the square law at full drive, not the device's threshold, so the",
+        f"constant-current threshold, the Vgs at which the same sweep carries {sizing.THRESHOLD_CURRENT * 1e9:g} nA",
+        "times W/L, is printed beside it.",
         f"At {corner_name('tt')} the two methods differ by up to {kp_spread:.0%} in KP and {vt_spread * 1e3:.0f} mV in",
         "Vt, where velocity saturation and the loss of mobility take the devices away from the square law.")
     for corner in sizing.LOCKED:
@@ -159,10 +395,11 @@ def device_section(study):
             for length in sizing.sweep_lengths():
                 found = fits[(kind, length)]
                 rows.append([kind, f"{length:g}", f"{found['saturation'][0] * 1e6:.1f}",
-                             f"{found['saturation'][1]:.3f}", f"{found['linear'][0] * 1e6:.1f}",
-                             f"{found['linear'][1]:.3f}"])
+                             f"{found['saturation'][1]:.3f}", f"{found['constant_current']:.3f}",
+                             f"{found['linear'][0] * 1e6:.1f}", f"{found['linear'][1]:.3f}"])
         lines += table(f"KP and Vt at {corner_name(corner)}",
-                       ["Device", "L um", "KP saturation", "Vt saturation", "KP linear", "Vt linear"], rows, [corner])
+                       ["Device", "L um", "KP full drive", "effective Vt full drive", "constant-current threshold",
+                        "KP linear", "Vt linear"], rows, [corner])
 
     lines += paragraph(
         "V_ILMAX and V_IHMIN are the two points of unity gain of an inverter of the paper's kind, whose pfet has",
@@ -286,181 +523,6 @@ def window_section(study):
         "The window follows the strength of the pull-up against the pull-down, which process and temperature",
         "move by more than the window is wide.",
         "The replica design compares N with a node made of the same devices, so that its threshold follows them.")
-
-
-def replica_section(study):
-    chosen, limits = study["chosen"], study["limits"]
-    widths = sizing.row_widths(study["devices"])
-    fingers = {kind: sum(1 for device in study["devices"] if device.kind == kind) for kind in ("pfet", "nfet")}
-    lines = heading("The replica design", "-")
-    lines += paragraph(
-        "pm_m is m - 0.5 pfet units, drawn as m - 1 whole fingers and one half finger of half the width.",
-        "pm_0 is a half finger and pm_I one whole finger, and nm_0 to nm_7 are nfet units.",
-        f"R is {sizing.REPLICA_UNITS} whole fingers against {sizing.REPLICA_UNITS} nfet units, all on, so R sits where",
-        "N sits at a pull-down to pull-up ratio of one.",
-        "N is above R while W is below the threshold m + 1 - I, and below R once W reaches it.",
-        "A pfet pair with a mirror load compares N with R, and an inverter drives Q, which is high while N is",
-        "below R.",
-        "The pair's tail is mirrored from a bias branch of a diode pfet and an nfet whose gate is tied to VPWR.")
-    lines += paragraph(
-        "Every candidate unit is screened at every corner from the output curves of its whole finger, half finger",
-        "and nfet unit.",
-        "They give N and R in all 128 legal states, with every off device taken as open.",
-        f"A candidate must fit {sizing.MAX_SITES} sites, counted from its fingers at the row's contact and break",
-        "pitches of layout/tc.tcl, with the comparator and both inverters beside them.",
-        "It must also keep R inside the comparator's input range, which ends where the comparator's tail current",
-        f"has fallen to {sizing.RANGE_SHARE:.0%} of its largest as the common mode rises.",
-        "Of those, the unit with the largest least margin over the five corners is chosen.")
-    rows = [[corner_name(corner), f"{limits[corner]:.3f}", f"{chosen['replica'][corner]:.3f}"]
-            for corner in sizing.CORNERS]
-    lines += table("Comparator input range and R of the chosen unit", ["Corner", "range ends V", "R V"], rows,
-                   sizing.CORNERS)
-
-    ranked = sorted(study["rows"], key=lambda row: -min(row["least"].values()))
-    usable = [row for row in ranked if row["sites"] <= sizing.MAX_SITES and row["in_range"]]
-    shown = ranked[:6] + [row for row in usable[:6] if row not in ranked[:6]]
-    rows = []
-    for row in shown:
-        note = "chosen" if row is chosen else ("too wide" if row["sites"] > sizing.MAX_SITES else
-                                               "R out of range" if not row["in_range"] else "")
-        rows.append([row["unit"].text(), str(row["sites"]),
-                     f"{min(row['replica'].values()):.2f} to {max(row['replica'].values()):.2f}",
-                     millivolts(min(row["least"].values())), note])
-    lines += table(f"Best of {len(study['rows'])} candidates, and the best that qualify",
-                   ["Unit", "Sites", "R V", "least margin mV", "Note"], rows, sizing.CORNERS)
-    return lines + paragraph(
-        f"The chosen module has {fingers['pfet']} pfet and {fingers['nfet']} nfet fingers, which take",
-        f"{widths['pfet']:.2f} um and {widths['nfet']:.2f} um of row, {chosen['sites']} sites of "
-        f"{study['site_width']:g} um.",
-        "The layout of the module decides its real width.")
-
-
-def margin_section(study):
-    margins = study["margins"]
-    lines = heading("Margins", "~")
-    lines += paragraph(
-        "ngspice solves the whole module (network, INV_0 and comparator) at every legal input and corner.",
-        "The least margin of a threshold setting is the least distance of N from R, on the side that the",
-        "threshold asks for, over W from 0 to 7.",
-        "The screen's least margin stands beside the module's, and every decision of Q is checked.",
-        f"The specification's stretch bound on the margin is {millivolts(study['margin_bound'])} mV.")
-    rows = []
-    for m in range(sizing.Q + 1):
-        for i_pin in (1, 0):
-            cells = [str(m), str(i_pin), str(sizing.threshold(m, i_pin))]
-            for corner in sizing.CORNERS:
-                value, w = margins[corner]["table"]["least"][(m, i_pin)]
-                cells.append(f"{millivolts(value)} (W = {w})")
-            rows.append(cells)
-    rows.append(["least", "", ""] + [millivolts(margins[corner]["table"]["worst"][0]) for corner in sizing.CORNERS])
-    rows.append(["stretch bound", "", ""] + [met(margins[corner]["table"]["worst"][0], study["margin_bound"])
-                                            for corner in sizing.CORNERS])
-    rows.append(["screen", "", ""] + [millivolts(margins[corner]["screened"]) for corner in sizing.CORNERS])
-    rows.append(["wrong Q", "", ""] + [str(len(margins[corner]["wrong"])) for corner in sizing.CORNERS])
-    return lines + table("Least margin of N against R in mV", ["m", "I", "threshold"] + list(sizing.CORNERS), rows,
-                         sizing.CORNERS)
-
-
-def mismatch_section(study):
-    spread = study["mismatch"]
-    lines = heading("Mismatch", "~")
-    lines += paragraph(
-        f"{study['samples']} copies of the network, each device with its own mismatch from the kit's _mm corners, are",
-        "solved at the states beside every threshold, where each setting's least margin lies.",
-        f"{study['samples']} copies of the comparator give its offset, the N - R at which Q falls, with R at the",
-        "corner's replica level.",
-        "The seeds are fixed for each corner.",
-        "For each state, the margin in sigma is the module's margin less the mean offset, over the sigma of N - R",
-        "plus the sigma of the offset.",
-        f"It must reach {sizing.SIGMA_TARGET}, which puts both at {sizing.SIGMA_TARGET} sigma at once.",
-        "Wrong decisions pair each network copy with the comparator copy of the same number.")
-    rows = []
-    for corner in sizing.MISMATCH_CORNERS:
-        found = spread[corner]
-        least = found["states"][found["least"]]
-        rows.append([corner_name(corner), state_text(found["least"]), millivolts(least["margin"]),
-                     millivolts(least["sigma"]), f"{found['offset_mean'] * 1e3:.2f}",
-                     millivolts(found["offset_sigma"]),
-                     f"{least['in_sigma']:.2f} ({met(least['in_sigma'], sizing.SIGMA_TARGET)})",
-                     f"{found['wrong']} of {found['decisions']}"])
-    lines += table("Least margin in sigma", ["Corner", "state", "margin mV", "sigma N - R mV", "offset mean mV",
-                                             "offset sigma mV", f"in sigma, target {sizing.SIGMA_TARGET}",
-                                             "wrong decisions"], rows, sizing.MISMATCH_CORNERS)
-    shares = [spread[corner]["offset_sigma"] / (spread[corner]["offset_sigma"]
-                                                 + spread[corner]["states"][spread[corner]["least"]]["sigma"])
-              for corner in sizing.MISMATCH_CORNERS]
-    return lines + paragraph(
-        f"At the least state of each corner the comparator's offset takes {min(shares):.0%} to {max(shares):.0%} of",
-        "the sum of the two sigmas.")
-
-
-def stuck_section(study):
-    margins, spread = study["margins"], study["mismatch"]
-    lines = heading("Select lines stuck high", "~")
-    outcomes = []
-    for state in sizing.stuck_states():
-        levels = {margins[corner]["stuck"][state][1] for corner in sizing.CORNERS}
-        shares = {spread[corner]["stuck"][state] for corner in sizing.MISMATCH_CORNERS}
-        decided = len(levels) == 1 and shares <= {0.0, 1.0} and shares == {1.0 if levels == {True} else 0.0}
-        text = f"I = {state[1]}, W = {state[2]}"
-        outcomes.append(f"{text} falls to Q {'high' if levels == {True} else 'low'} at every corner and in every sample"
-                        if decided else f"{text} is undecided")
-    lines += paragraph(
-        "A select line stuck high (Appendix A.1, item 2, of the checker paper) or a stuck-on pull-up of a line",
-        "leaves every D high while CP is high.",
-        "With the I pin low and W = 1, pm_I (one whole finger) meets one pull-down unit, which is R's own ratio, so",
-        "N sits on R but for leakage and the comparator's offset decides.",
-        "With the I pin high and W = 0 no device drives N, and the leakage of the off devices sets it at the",
-        "operating point, which a floating N reaches only over a time that this study does not run.",
-        "The table gives how each falls on the nominal module and over the mismatch samples, where Q high reads as",
-        "W at or above the threshold.",
-        f"With pm_I at one whole unit, {' and '.join(outcomes)}.",
-        "The release 2 fault campaign is to list the words that escape.")
-    rows = []
-    for state in sizing.stuck_states():
-        _, i_pin, w = state
-        for corner in sizing.CORNERS:
-            difference, high = margins[corner]["stuck"][state]
-            share = f"{spread[corner]['stuck'][state]:.0%}" if corner in spread else "not run"
-            rows.append([f"I = {i_pin}, W = {w}", corner_name(corner), f"{difference * 1e3:.2f}",
-                         "high" if high else "low", share])
-    return lines + table("Every D high", ["State", "Corner", "N - R mV", "Q", "samples with Q high"], rows,
-                         sizing.CORNERS)
-
-
-def current_section(study):
-    margins, delays = study["margins"], study["delays"]
-    lines = heading("Static current and verdict delay", "~")
-    lines += paragraph(
-        "The module draws static current whenever a pull-up and a pull-down conduct, and in the replica and the",
-        "comparator.",
-        "The largest over the legal inputs stands beside the specification's stretch bound.")
-    rows = [[corner_name(corner), f"{margins[corner]['supply'] * 1e6:.0f}", state_text(margins[corner]["supply_state"]),
-             f"{study['current_bound'] * 1e6:.0f} ({met(margins[corner]['supply'], study['current_bound'], False)})"]
-            for corner in sizing.CORNERS]
-    lines += table("Largest static current", ["Corner", "uA", "state", "stretch bound uA"], rows, sizing.CORNERS)
-
-    lines += paragraph(
-        "The verdict delay run takes every state beside a threshold in turn.",
-        f"Each evaluation starts from the precharge state, every D high for {sizing.PRECHARGE_NS:g} ns with X and I",
-        f"already set, then pulls Dm low in {sizing.EDGE_NS * 1e3:g} ps and lasts "
-        f"{sizing.EVALUATION_NS['tt']:g} ns at tt and {sizing.EVALUATION_NS['ss']:g} ns at ss.",
-        f"Q drives {sizing.Q_LOAD_FF} fF.",
-        "The delay runs from Dm passing 50% to the last pass of Q through 50%.",
-        "The length of the bias nfet sets the comparator's current, and the design's",
-        f"({sizing.BIAS_NFET[1]:g} um) is in the first row, with a stronger and a weaker bias below it.",
-        "The comparator's current is that of its bias branch and tail.")
-    rows = []
-    for length in sizing.BIAS_LENGTHS:
-        cells = [f"{length:g}"]
-        for corner in sizing.LOCKED:
-            found = delays[(corner, length)]
-            cells += [f"{found['current'] * 1e6:.1f}", f"{found['delay'] * 1e9:.2f}", state_text(found["state"])]
-        rows.append(cells)
-    header = ["bias nfet L um"]
-    for corner in sizing.LOCKED:
-        header += [f"comparator uA {corner}", f"slowest ns {corner}", f"state {corner}"]
-    return lines + table("Verdict delay against the comparator's bias", header, rows, sizing.LOCKED)
 
 
 def paper_section(study):

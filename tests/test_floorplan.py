@@ -52,9 +52,6 @@ def test_layout_values_are_those_of_tc_tcl():
     assert LAYOUT == {"rule(contact)": 0.17, "pitch(contact_gate)": 0.215, "pitch(padded)": 0.48,
                       "pitch(break)": 0.56, "pitch(edge)": 0.28, "poly_run": polyrun.run_limit(TCL)}
 
-    # the one-row estimate takes the same pitches
-    assert LAYOUT["pitch(edge)"] == sizing.ROW_EDGE and LAYOUT["pitch(break)"] == sizing.ROW_BREAK
-    assert LAYOUT["pitch(contact_gate)"] - floorplan.MIN_LENGTH / 2 == pytest.approx(sizing.CONTACT_TO_GATE)
     print(f"finger limit {floorplan.finger_limit(LAYOUT)} um")
     assert floorplan.finger_limit(LAYOUT) == pytest.approx(2 * (LAYOUT["poly_run"] - 0.19 - 0.13))
 
@@ -205,7 +202,7 @@ def test_width_choice_in_either_order():
     assert floorplan.choose([options[2]]) is None
 
     # the block is the same whichever way the candidates run
-    devices = sizing.module_devices(UNIT)
+    devices = sizing.module_devices(sizing.Design(UNIT))
     forward = floorplan.block_size(devices, 0.48, 3.33, 0.37, candidates=list(range(20, 121)), layout=LAYOUT)
     backward = floorplan.block_size(devices, 0.48, 3.33, 0.37, candidates=list(range(120, 19, -1)), layout=LAYOUT)
     assert forward == backward
@@ -258,9 +255,8 @@ def test_garbled_blocks_fail():
 def test_module_sizes():
     values, _ = template.read_template()
     site_width, block_row, track_pitch = (float(values[name]) for name in ("site_width", "row_height", "met1_pitch"))
-    devices = sizing.module_devices(UNIT)
+    devices = sizing.module_devices(sizing.Design(UNIT))
     print(floorplan.model_text(LAYOUT, track_pitch))
-    print(f"one-row estimate at 1x: {sizing.module_sites(devices, site_width)} sites")
     for label, groups in (("every device", None), ("network only", {"network"})):
         areas = []
         for factor in (1, 2, 3, 4, 6):
@@ -272,6 +268,8 @@ def test_module_sizes():
             assert result["width_um"] == pytest.approx(result["sites"] * site_width)
             assert result["aspect"] <= 2 and result["drawn_height_um"] <= result["height_um"]
             if factor == 1:
-                assert result["folded"] == []
+                wide = sorted(device.name for device in devices
+                              if device.width > floorplan.finger_limit(LAYOUT))
+                assert sorted(result["folded"]) == wide
             areas.append(result["area_um2"])
         assert areas == sorted(areas)

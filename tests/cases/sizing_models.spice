@@ -34,6 +34,11 @@
 .lib sky130.lib.spice devices
 .endl ss_mm
 
+.lib ff_mm
+.param kp_n=230u kp_p=80u vt_n=0.45 vt_p=-0.45 mismatch=1
+.lib sky130.lib.spice devices
+.endl ff_mm
+
 .lib sf_mm
 .param kp_n=170u kp_p=80u vt_n=0.55 vt_p=-0.45 mismatch=1
 .lib sky130.lib.spice devices
