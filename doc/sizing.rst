@@ -6,7 +6,7 @@ Sizing of the threshold module
 
 The threshold module pulls its node N up through the pfet pm_m of the one low select line Dm and down through one nfet unit for each data bit that is high, and a comparator reads N against a replica node R made of whole pull-up units against pull-down units. This study chooses the unit, the size of the network's devices and the size of the comparator, so that the least margin of N against R, less the comparator's mean offset where it works against it, is at least 4.5 sigma of the paired decision plus the residual overdrive V_res at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80 and ss_n40C_1v60. It also recomputes relation (3) of the checker paper for SKY130 and shows why the paper's inverter is not used.
 
-You can repeat the study with ``make sizing`` or ``python3 -m tallycheck sizing``, which writes this page and the sizes file xschem/tc_bthr7_1_sizes.toml. The run that wrote this page took 179 s on 8 workers. ``--resume`` repeats only the verdict delays and what follows them, on the device, network and comparator runs that an earlier full run kept in build/sizing, and ``--reuse`` also reads the delay runs there whose decks have not changed. This page was written by a run with --reuse. Each part runs in its own ngspice process on one thread, with the kit's combined models, and every table names the corners that it comes from.
+You can repeat the study with ``make sizing`` or ``python3 -m tallycheck sizing``, which writes this page and the sizes file xschem/tc_bthr7_1_sizes.toml. The run that wrote this page took 279 s on 8 workers. ``--resume`` repeats only the verdict delays and what follows them, on the device, network and comparator runs that an earlier full run kept in build/sizing, and ``--reuse`` also reads the delay runs there whose decks have not changed. This page was written by a run with --reuse. Each part runs in its own ngspice process on one thread, with the kit's combined models, and every table names the corners that it comes from.
 
 .. list-table:: Result (python3 -m tallycheck sizing, tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80 and ss_n40C_1v60)
    :header-rows: 1
@@ -129,7 +129,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 460
      - 1.48
      - none
-     - tt
+     - 
      - none in the sweep
      - 1860
      - 6.02
@@ -143,7 +143,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 473
      - 1.90
      - none
-     - tt
+     - 
      - none in the sweep
      - 1856
      - 6.03
@@ -157,7 +157,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 503
      - 2.25
      - none
-     - tt
+     - 
      - none in the sweep
      - 1855
      - 6.03
@@ -171,7 +171,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 591
      - 2.51
      - none
-     - tt
+     - 
      - none in the sweep
      - 1852
      - 6.05
@@ -185,7 +185,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 806
      - 2.67
      - none
-     - tt
+     - 
      - none in the sweep
      - 1849
      - 6.06
@@ -199,7 +199,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 475
      - 1.10
      - none
-     - tt
+     - 
      - none in the sweep
      - 1756
      - 3.62
@@ -213,7 +213,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 475
      - 1.59
      - none
-     - tt
+     - 
      - none in the sweep
      - 1751
      - 3.63
@@ -227,7 +227,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 559
      - 2.18
      - none
-     - tt
+     - 
      - none in the sweep
      - 1750
      - 3.64
@@ -241,7 +241,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 671
      - 2.80
      - none
-     - tt
+     - 
      - none in the sweep
      - 1747
      - 3.65
@@ -255,7 +255,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 806
      - 3.36
      - none
-     - tt
+     - 
      - none in the sweep
      - 1745
      - 3.66
@@ -269,7 +269,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 559
      - 0.93
      - none
-     - tt
+     - 
      - none in the sweep
      - 1753
      - 3.64
@@ -283,7 +283,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 532
      - 1.40
      - none
-     - tt
+     - 
      - none in the sweep
      - 1749
      - 3.64
@@ -297,7 +297,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 559
      - 1.92
      - none
-     - tt
+     - 
      - none in the sweep
      - 1747
      - 3.65
@@ -311,7 +311,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 686
      - 2.58
      - none
-     - tt
+     - 
      - none in the sweep
      - 1744
      - 3.66
@@ -325,7 +325,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 882
      - 3.33
      - none
-     - tt
+     - 
      - none in the sweep
      - 1742
      - 3.68
@@ -339,7 +339,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 623
      - 0.83
      - none
-     - tt
+     - 
      - none in the sweep
      - 1731
      - 3.65
@@ -353,7 +353,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 623
      - 1.27
      - none
-     - tt
+     - 
      - none in the sweep
      - 1727
      - 3.66
@@ -367,7 +367,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 639
      - 1.80
      - none
-     - tt
+     - 
      - none in the sweep
      - 1725
      - 3.66
@@ -381,7 +381,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 806
      - 2.48
      - none
-     - tt
+     - 
      - none in the sweep
      - 1722
      - 3.68
@@ -395,7 +395,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 956
      - 3.31
      - none
-     - tt
+     - 
      - none in the sweep
      - 1720
      - 3.69
@@ -409,7 +409,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 978
      - 0.70
      - none
-     - tt
+     - 
      - none in the sweep
      - 1728
      - 3.67
@@ -423,7 +423,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 978
      - 1.09
      - none
-     - tt
+     - 
      - none in the sweep
      - 1724
      - 3.67
@@ -437,7 +437,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 978
      - 1.62
      - none
-     - tt
+     - 
      - none in the sweep
      - 1722
      - 3.68
@@ -451,7 +451,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 1119
      - 2.36
      - none
-     - tt
+     - 
      - none in the sweep
      - 1719
      - 3.69
@@ -465,7 +465,7 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - 1319
      - 3.32
      - none
-     - tt
+     - 
      - none in the sweep
      - 1717
      - 3.71

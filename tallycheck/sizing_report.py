@@ -226,7 +226,8 @@ def space_section(study):
                    for corner in sizing.LOCKED}
         note = "chosen" if row is study["chosen"] else ("meets" if row["meets"] else "")
         rows.append([design_label(row["design"]), f"{row['size']['rows']} x {row['size']['sites']}",
-                     kilo(row["area_um2"]), f"{corners[least]['in_sigma']:.2f}", millivolts(row["left"]), tightest,
+                     kilo(row["area_um2"]), f"{corners[least]['in_sigma']:.2f}", millivolts(row["left"]),
+                     tightest if math.isfinite(row["left"]) else "",
                      overdrive_text(row["v_res"]), kilo(max(corners[c]["static"] for c in corners) * 1e6),
                      f"{max(corners[c]['idle'] for c in corners) * 1e9:.2f}",
                      delay_text(nominal["tt"]), delay_text(nominal["ss"]), delay_text(row["bound"]["tt"]),

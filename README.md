@@ -49,7 +49,7 @@ Run the decoder's studies on its extracted netlist: the comparison with the kit'
 
     make studies
 
-Size the threshold module of the checker: the unit, the network's devices drawn larger and the comparator's pair and mirror drawn larger, against the margin rule of 4.5 sigma of the paired decision plus a residual overdrive at six corners, with each candidate's block size, static current, input capacitance and verdict delay, the decoder at the chosen module's line loads, and relation (3) of the checker paper recomputed for SKY130. The study writes doc/sizing.rst and the sizes file xschem/tc_bthr7_1_sizes.toml, both committed, and keeps its runs in build/sizing. A full run took 2756 s on 8 cores. `python3 -m tallycheck sizing --resume` runs the verdict delays again on the device, network and comparator runs kept in build/sizing (2126 s on 8 cores), and `--reuse` reads the delay runs there whose decks have not changed (179 s, which wrote the committed page). A run uses up to 8 ngspice processes of about 1 GB each. That is far more than the share of the studies in the CI budget, so `make test` runs its unit tests (on level 1 stand-in devices) but not the study itself:
+Size the threshold module of the checker: the unit, the network's devices drawn larger and the comparator's pair and mirror drawn larger, against the margin rule of 4.5 sigma of the paired decision plus a residual overdrive at six corners, with each candidate's block size, static current, input capacitance and verdict delay, the decoder at the chosen module's line loads, and relation (3) of the checker paper recomputed for SKY130. The study writes doc/sizing.rst and the sizes file xschem/tc_bthr7_1_sizes.toml, both committed, and keeps its runs in build/sizing. A full run took 2756 s on 8 cores. `python3 -m tallycheck sizing --resume` runs the verdict delays again on the device, network and comparator runs kept in build/sizing (2126 s on 8 cores), and `--reuse` reads the delay runs there whose decks have not changed (179 to 279 s; a run with it wrote the committed page). A run uses up to 8 ngspice processes of about 1 GB each. That is far more than the share of the studies in the CI budget, so `make test` runs its unit tests (on level 1 stand-in devices) but not the study itself:
 
     make sizing
 
