@@ -6,7 +6,7 @@ Sizing of the threshold module
 
 The threshold module pulls its node N up through the pfet pm_m of the one low select line Dm and down through one nfet unit for each data bit that is high, and a comparator reads N against a replica node R made of whole pull-up units against pull-down units. This study chooses the unit, the size of the network's devices and the size of the comparator, so that the least margin of N against R, less the comparator's mean offset where it works against it, is at least 4.5 sigma of the paired decision plus the residual overdrive V_res at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80 and ss_n40C_1v60. It also recomputes relation (3) of the checker paper for SKY130 and shows why the paper's inverter is not used.
 
-You can repeat the study with ``make sizing`` or ``python3 -m tallycheck sizing``, which writes this page and the sizes file xschem/tc_bthr7_1_sizes.toml. The run that wrote this page took 279 s on 8 workers. ``--resume`` repeats only the verdict delays and what follows them, on the device, network and comparator runs that an earlier full run kept in build/sizing, and ``--reuse`` also reads the delay runs there whose decks have not changed. This page was written by a run with --reuse. Each part runs in its own ngspice process on one thread, with the kit's combined models, and every table names the corners that it comes from.
+You can repeat the study with ``make sizing`` or ``python3 -m tallycheck sizing``, which writes this page and the sizes file xschem/tc_bthr7_1_sizes.toml. The run that wrote this page took 272 s on 8 workers. ``--resume`` repeats only the verdict delays and what follows them, on the device, network and comparator runs that an earlier full run kept in build/sizing, and ``--reuse`` also reads the delay runs there whose decks have not changed. This page was written by a run with --reuse. Each part runs in its own ngspice process on one thread, with the kit's combined models, and every table names the corners that it comes from.
 
 .. list-table:: Result (python3 -m tallycheck sizing, tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80 and ss_n40C_1v60)
    :header-rows: 1
@@ -105,7 +105,7 @@ The units keep the pfet at 0.84/0.18 um and the nfet at W = 0.7 um, and vary the
 The design space
 ----------------
 
-Every kept unit is run at every network scale with a comparator of every area. The margin left is the least margin less the adverse mean offset, less 4.5 sigma of the paired decision and V_res, at the corner where that is least. The block is counted by tallycheck/floorplan.py from the devices, and the chosen design is the smallest that meets the rule at every corner within 1000 um^2, or, if none does, the one with the most margin left. Delays are the slowest verdict at tt and ss, from CP rising or from Dm falling, nominal and at the rule's bound.
+Every kept unit is run at every network scale with a comparator of every area. The margin left is the least margin less the adverse mean offset, less 4.5 sigma of the paired decision and V_res, at the corner where that is least. The block is counted by tallycheck/floorplan.py from the devices, and the chosen design is the smallest that meets the rule at every corner within 1000 um^2, or, if none does, the one with the most margin left. Delays are the slowest verdict at tt and ss, from CP rising or from Dm falling, nominal and at the rule's bound, and capacitances are those of each input at tt_025C_1v80 (the largest of the X inputs).
 
 .. list-table:: Every candidate (python3 -m tallycheck sizing, tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80 and ss_n40C_1v60)
    :header-rows: 1
@@ -119,6 +119,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - V_res
      - static uA
      - CP low nA
+     - D0 to D7 fF
+     - X fF
+     - CP fF
      - delay tt ns
      - delay ss ns
      - bound tt ns
@@ -133,6 +136,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1860
      - 6.02
+     - 2.6 0.5 1.6 2.6 3.7 4.7 5.7 6.8
+     - 2.0
+     - 15.3
      - 4.71
      - 7.95
      - not settled
@@ -147,6 +153,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1856
      - 6.03
+     - 2.6 0.5 1.6 2.6 3.7 4.7 5.7 6.8
+     - 2.0
+     - 15.3
      - 10.55
      - 10.58
      - not settled
@@ -161,6 +170,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1855
      - 6.03
+     - 2.6 0.5 1.6 2.6 3.7 4.7 5.7 6.8
+     - 2.0
+     - 15.3
      - not settled
      - not settled
      - not settled
@@ -175,6 +187,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1852
      - 6.05
+     - 2.6 0.5 1.6 2.6 3.7 4.7 5.7 6.8
+     - 2.0
+     - 15.3
      - not settled
      - not settled
      - not settled
@@ -189,6 +204,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1849
      - 6.06
+     - 2.6 0.5 1.6 2.6 3.7 4.7 5.7 6.8
+     - 2.0
+     - 15.3
      - not settled
      - not settled
      - not settled
@@ -203,6 +221,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1756
      - 3.62
+     - 3.5 1.7 5.0 8.3 11.6 14.9 18.1 21.3
+     - 7.2
+     - 39.7
      - 4.92
      - 7.45
      - not settled
@@ -217,6 +238,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1751
      - 3.63
+     - 3.5 1.7 5.0 8.3 11.6 14.9 18.1 21.3
+     - 7.2
+     - 39.7
      - 10.68
      - 11.30
      - not settled
@@ -231,6 +255,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1750
      - 3.64
+     - 3.5 1.7 5.0 8.3 11.6 14.9 18.1 21.3
+     - 7.2
+     - 39.7
      - not settled
      - not settled
      - not settled
@@ -245,6 +272,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1747
      - 3.65
+     - 3.5 1.7 5.0 8.3 11.6 14.9 18.1 21.3
+     - 7.2
+     - 39.7
      - not settled
      - not settled
      - not settled
@@ -259,6 +289,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1745
      - 3.66
+     - 3.5 1.7 5.0 8.3 11.6 14.9 18.1 21.3
+     - 7.2
+     - 39.7
      - not settled
      - not settled
      - not settled
@@ -273,6 +306,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1753
      - 3.64
+     - 5.0 3.2 10.3 17.2 23.9 30.6 37.3 43.9
+     - 16.4
+     - 81.4
      - 5.14
      - 7.75
      - not settled
@@ -287,6 +323,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1749
      - 3.64
+     - 5.0 3.2 10.3 17.2 23.9 30.6 37.3 43.9
+     - 16.4
+     - 81.4
      - 11.02
      - 12.72
      - not settled
@@ -301,6 +340,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1747
      - 3.65
+     - 5.0 3.2 10.3 17.2 23.9 30.6 37.3 43.9
+     - 16.4
+     - 81.4
      - not settled
      - 18.78
      - not settled
@@ -315,6 +357,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1744
      - 3.66
+     - 5.0 3.2 10.3 17.2 23.9 30.6 37.3 43.9
+     - 16.4
+     - 81.4
      - not settled
      - not settled
      - not settled
@@ -329,6 +374,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1742
      - 3.68
+     - 5.0 3.2 10.3 17.2 23.9 30.6 37.3 43.9
+     - 16.4
+     - 81.4
      - not settled
      - not settled
      - not settled
@@ -343,6 +391,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1731
      - 3.65
+     - 7.0 5.0 17.9 29.6 41.3 52.8 64.4 75.8
+     - 29.4
+     - 140.8
      - 5.37
      - 8.02
      - not settled
@@ -357,6 +408,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1727
      - 3.66
+     - 7.0 5.0 17.9 29.6 41.3 52.8 64.4 75.8
+     - 29.4
+     - 140.8
      - 11.36
      - 13.97
      - not settled
@@ -371,6 +425,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1725
      - 3.66
+     - 7.0 5.0 17.9 29.6 41.3 52.8 64.4 75.8
+     - 29.4
+     - 140.8
      - not settled
      - 17.72
      - not settled
@@ -385,6 +442,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1722
      - 3.68
+     - 7.0 5.0 17.9 29.6 41.3 52.8 64.4 75.8
+     - 29.4
+     - 140.8
      - not settled
      - not settled
      - not settled
@@ -399,6 +459,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1720
      - 3.69
+     - 7.0 5.0 17.9 29.6 41.3 52.8 64.4 75.8
+     - 29.4
+     - 140.8
      - not settled
      - not settled
      - not settled
@@ -413,6 +476,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1728
      - 3.67
+     - 12.8 10.8 38.8 64.7 90.1 115.4 140.8 165.8
+     - 64.7
+     - 304.1
      - 5.80
      - 8.55
      - not settled
@@ -427,6 +493,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1724
      - 3.67
+     - 12.8 10.8 38.8 64.7 90.1 115.4 140.8 165.8
+     - 64.7
+     - 304.1
      - not settled
      - 16.20
      - not settled
@@ -441,6 +510,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1722
      - 3.68
+     - 12.8 10.8 38.8 64.7 90.1 115.4 140.8 165.8
+     - 64.7
+     - 304.1
      - not settled
      - 19.25
      - not settled
@@ -455,6 +527,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1719
      - 3.69
+     - 12.8 10.8 38.8 64.7 90.1 115.4 140.8 165.8
+     - 64.7
+     - 304.1
      - not settled
      - not settled
      - not settled
@@ -469,6 +544,9 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - none in the sweep
      - 1717
      - 3.71
+     - 12.8 10.8 38.8 64.7 90.1 115.4 140.8 165.8
+     - 64.7
+     - 304.1
      - not settled
      - not settled
      - not settled

@@ -214,8 +214,10 @@ def space_section(study):
         f"that meets the rule at every corner within {sizing.AREA_LIMIT:g} um^2, or, if none does, the one with",
         "the most margin left.",
         "Delays are the slowest verdict at tt and ss, from CP rising or from Dm falling, nominal and at the rule's",
-        "bound.")
+        f"bound, and capacitances are those of each input at {corner_name(sizing.CAPACITANCE_CORNER)} (the largest of",
+        "the X inputs).")
     header = ["Candidate", "block", "um^2", "least sigma", "left mV", "at", "V_res", "static uA", "CP low nA",
+              "D0 to D7 fF", "X fF", "CP fF",
               "delay tt ns", "delay ss ns", "bound tt ns", "bound ss ns", "Note"]
     rows = []
     for row in study["rows"]:
@@ -230,6 +232,9 @@ def space_section(study):
                      tightest if math.isfinite(row["left"]) else "",
                      overdrive_text(row["v_res"]), kilo(max(corners[c]["static"] for c in corners) * 1e6),
                      f"{max(corners[c]['idle'] for c in corners) * 1e9:.2f}",
+                     " ".join(f"{row['capacitance'][f'D{line}'] * 1e15:.1f}" for line in range(sizing.Q + 1)),
+                     f"{max(row['capacitance'][f'X{bit}'] for bit in range(1, sizing.Q + 1)) * 1e15:.1f}",
+                     f"{row['capacitance']['CP'] * 1e15:.1f}",
                      delay_text(nominal["tt"]), delay_text(nominal["ss"]), delay_text(row["bound"]["tt"]),
                      delay_text(row["bound"]["ss"]), note])
     return lines + table("Every candidate", header, rows, sizing.RULE_CORNERS)
