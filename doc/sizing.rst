@@ -6,7 +6,7 @@ Sizing of the threshold module
 
 The threshold module pulls its node N up through the pfet pm_m of the one low select line Dm and down through one nfet unit for each data bit that is high, and a comparator reads N against a replica node R made of whole pull-up units against pull-down units. This study chooses the unit, the size of the network's devices and the size of the comparator, so that the least margin of N against R, less the comparator's mean offset where it works against it, is at least 4.5 sigma of the paired decision plus the residual overdrive V_res at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80 and ss_n40C_1v60. It also recomputes relation (3) of the checker paper for SKY130 and shows why the paper's inverter is not used.
 
-You can repeat the study with ``make sizing`` or ``python3 -m tallycheck sizing``, which writes this page and the sizes file xschem/tc_bthr7_1_sizes.toml. The run that wrote this page took 272 s on 8 workers. ``--resume`` repeats only the verdict delays and what follows them, on the device, network and comparator runs that an earlier full run kept in build/sizing, and ``--reuse`` also reads the delay runs there whose decks have not changed. This page was written by a run with --reuse. Each part runs in its own ngspice process on one thread, with the kit's combined models, and every table names the corners that it comes from.
+You can repeat the study with ``make sizing`` or ``python3 -m tallycheck sizing``, which writes this page and the sizes file xschem/tc_bthr7_1_sizes.toml. The run that wrote this page took 189 s on 8 workers. ``--resume`` repeats only the verdict delays and what follows them, on the device, network and comparator runs that an earlier full run kept in build/sizing, and ``--reuse`` also reads the delay runs there whose decks have not changed. This page was written by a run with --reuse. Each part runs in its own ngspice process on one thread, with the kit's combined models, and every table names the corners that it comes from.
 
 .. list-table:: Result (python3 -m tallycheck sizing, tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80 and ss_n40C_1v60)
    :header-rows: 1
@@ -552,6 +552,194 @@ Every kept unit is run at every network scale with a comparator of every area. T
      - not settled
      - not settled
      - 
+
+The least margin in sigma of every candidate at each corner follows, with the margin left over 4.5 sigma alone and over the whole rule, as sigma / mV / mV.
+
+.. list-table:: Every candidate at each corner (python3 -m tallycheck sizing, tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80 and ss_n40C_1v60)
+   :header-rows: 1
+
+   * - Candidate
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - ssn40
+   * - nfet L 0.5, network x1, comparator x1
+     - 3.18 / -17.4 / none
+     - 2.80 / -36.7 / none
+     - 2.86 / -19.8 / none
+     - 2.29 / -27.9 / none
+     - 3.50 / -18.2 / none
+     - 1.48 / -32.9 / none
+   * - nfet L 0.5, network x1, comparator x2
+     - 3.63 / -10.1 / none
+     - 2.98 / -31.1 / none
+     - 3.52 / -9.6 / none
+     - 2.70 / -19.3 / none
+     - 3.72 / -13.3 / none
+     - 1.90 / -22.8 / none
+   * - nfet L 0.5, network x1, comparator x4
+     - 3.94 / -6.0 / none
+     - 3.10 / -27.9 / none
+     - 4.04 / -3.9 / none
+     - 3.01 / -14.3 / none
+     - 3.84 / -11.0 / none
+     - 2.25 / -17.0 / none
+   * - nfet L 0.5, network x1, comparator x8
+     - 4.14 / -3.7 / none
+     - 3.17 / -26.0 / none
+     - 4.43 / -0.6 / none
+     - 3.24 / -11.3 / none
+     - 3.90 / -9.9 / none
+     - 2.51 / -13.7 / none
+   * - nfet L 0.5, network x1, comparator x16
+     - 4.26 / -2.4 / none
+     - 3.22 / -24.7 / none
+     - 4.65 / 1.1 / none
+     - 3.38 / -9.6 / none
+     - 3.92 / -9.4 / none
+     - 2.67 / -11.9 / none
+   * - nfet L 0.5, network x2, comparator x1
+     - 3.06 / -14.3 / none
+     - 2.96 / -17.7 / none
+     - 2.45 / -21.3 / none
+     - 2.14 / -23.8 / none
+     - 3.60 / -10.1 / none
+     - 1.10 / -31.8 / none
+   * - nfet L 0.5, network x2, comparator x2
+     - 3.90 / -4.7 / none
+     - 3.58 / -8.9 / none
+     - 3.30 / -9.3 / none
+     - 2.89 / -12.5 / none
+     - 4.45 / -0.5 / none
+     - 1.59 / -19.7 / none
+   * - nfet L 0.5, network x2, comparator x4
+     - 4.71 / 1.4 / none
+     - 4.07 / -3.7 / none
+     - 4.18 / -2.0 / none
+     - 3.64 / -5.4 / none
+     - 5.16 / 5.2 / none
+     - 2.18 / -11.9 / none
+   * - nfet L 0.5, network x2, comparator x8
+     - 5.39 / 5.0 / none
+     - 4.42 / -0.6 / none
+     - 5.04 / 2.8 / none
+     - 4.34 / -0.9 / none
+     - 5.67 / 8.3 / none
+     - 2.80 / -6.9 / none
+   * - nfet L 0.5, network x2, comparator x16
+     - 5.89 / 7.2 / none
+     - 4.67 / 1.3 / none
+     - 5.78 / 5.7 / none
+     - 4.91 / 1.9 / none
+     - 5.97 / 10.0 / none
+     - 3.36 / -3.9 / none
+   * - nfet L 0.5, network x3, comparator x1
+     - 2.83 / -15.3 / none
+     - 2.87 / -15.9 / none
+     - 2.19 / -22.9 / none
+     - 1.96 / -24.1 / none
+     - 3.25 / -12.6 / none
+     - 0.93 / -32.4 / none
+   * - nfet L 0.5, network x3, comparator x2
+     - 3.79 / -4.8 / none
+     - 3.75 / -5.7 / none
+     - 3.05 / -10.4 / none
+     - 2.77 / -12.0 / none
+     - 4.32 / -1.3 / none
+     - 1.40 / -20.1 / none
+   * - nfet L 0.5, network x3, comparator x4
+     - 4.89 / 2.1 / none
+     - 4.61 / 0.7 / none
+     - 4.07 / -2.3 / none
+     - 3.70 / -4.3 / none
+     - 5.47 / 5.8 / none
+     - 1.92 / -12.1 / none
+   * - nfet L 0.5, network x3, comparator x8
+     - 6.01 / 6.5 / none
+     - 5.36 / 4.7 / none
+     - 5.24 / 3.1 / none
+     - 4.72 / 0.9 / none
+     - 6.54 / 10.2 / none
+     - 2.58 / -6.7 / none
+   * - nfet L 0.5, network x3, comparator x16
+     - 6.99 / 9.2 / none
+     - 5.96 / 7.1 / none
+     - 6.45 / 6.7 / none
+     - 5.70 / 4.2 / none
+     - 7.36 / 12.8 / none
+     - 3.33 / -3.2 / none
+   * - nfet L 0.5, network x4, comparator x1
+     - 2.72 / -15.8 / none
+     - 2.73 / -16.1 / none
+     - 2.05 / -23.8 / none
+     - 1.88 / -24.2 / none
+     - 3.08 / -13.9 / none
+     - 0.83 / -33.1 / none
+   * - nfet L 0.5, network x4, comparator x2
+     - 3.73 / -5.0 / none
+     - 3.72 / -5.3 / none
+     - 2.90 / -11.1 / none
+     - 2.71 / -11.9 / none
+     - 4.21 / -2.1 / none
+     - 1.27 / -20.4 / none
+   * - nfet L 0.5, network x4, comparator x4
+     - 4.97 / 2.3 / none
+     - 4.81 / 1.7 / none
+     - 3.96 / -2.7 / none
+     - 3.72 / -3.8 / none
+     - 5.57 / 5.8 / none
+     - 1.80 / -12.3 / none
+   * - nfet L 0.5, network x4, comparator x8
+     - 6.38 / 7.1 / none
+     - 5.92 / 6.2 / none
+     - 5.28 / 3.0 / none
+     - 4.94 / 1.7 / none
+     - 7.05 / 10.9 / none
+     - 2.48 / -6.7 / none
+   * - nfet L 0.5, network x4, comparator x16
+     - 7.78 / 10.2 / none
+     - 6.89 / 9.1 / none
+     - 6.80 / 6.9 / none
+     - 6.24 / 5.3 / none
+     - 8.39 / 13.9 / none
+     - 3.31 / -3.0 / none
+   * - nfet L 0.5, network x6, comparator x1
+     - 2.65 / -16.0 / none
+     - 2.47 / -17.5 / none
+     - 2.00 / -23.9 / none
+     - 1.84 / -24.0 / none
+     - 2.93 / -15.1 / none
+     - 0.70 / -34.1 / none
+   * - nfet L 0.5, network x6, comparator x2
+     - 3.70 / -5.0 / none
+     - 3.50 / -6.2 / none
+     - 2.87 / -11.0 / none
+     - 2.70 / -11.6 / none
+     - 4.09 / -2.8 / none
+     - 1.09 / -21.4 / none
+   * - nfet L 0.5, network x6, comparator x4
+     - 5.07 / 2.6 / none
+     - 4.78 / 1.3 / none
+     - 3.99 / -2.5 / none
+     - 3.79 / -3.3 / none
+     - 5.61 / 5.5 / none
+     - 1.62 / -12.8 / none
+   * - nfet L 0.5, network x6, comparator x8
+     - 6.81 / 7.7 / none
+     - 6.31 / 6.4 / none
+     - 5.47 / 3.5 / none
+     - 5.24 / 2.5 / none
+     - 7.52 / 11.2 / none
+     - 2.36 / -6.8 / none
+   * - nfet L 0.5, network x6, comparator x16
+     - 8.80 / 11.2 / none
+     - 7.94 / 9.8 / none
+     - 7.35 / 7.6 / none
+     - 6.97 / 6.4 / none
+     - 9.62 / 14.9 / none
+     - 3.32 / -2.7 / none
 
 Margins of the chosen design
 ----------------------------

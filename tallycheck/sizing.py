@@ -1132,7 +1132,9 @@ def rule_check(spread, v_res):
     least = min(states, key=lambda state: (states[state]["in_sigma"], state))
     left = {state: found["rule_margin"] - SIGMA_TARGET * found["sigma"] - v_res for state, found in states.items()}
     tightest = min(left, key=lambda state: (left[state], state))
+    spread_only = min(found["rule_margin"] - SIGMA_TARGET * found["sigma"] for found in states.values())
     return {"least": least, "in_sigma": states[least]["in_sigma"], "tightest": tightest, "left": left[tightest],
+            "left_without_residual": spread_only,
             "least_state": states[least], "wrong": sum(found["wrong"] for found in states.values()),
             "decisions": len(states) * spread["samples"]}
 

@@ -237,7 +237,19 @@ def space_section(study):
                      f"{row['capacitance']['CP'] * 1e15:.1f}",
                      delay_text(nominal["tt"]), delay_text(nominal["ss"]), delay_text(row["bound"]["tt"]),
                      delay_text(row["bound"]["ss"]), note])
-    return lines + table("Every candidate", header, rows, sizing.RULE_CORNERS)
+    lines += table("Every candidate", header, rows, sizing.RULE_CORNERS)
+    lines += paragraph(
+        "The least margin in sigma of every candidate at each corner follows, with the margin left over",
+        f"{sizing.SIGMA_TARGET} sigma alone and over the whole rule, as sigma / mV / mV.")
+    rows = []
+    for row in study["rows"]:
+        rows.append([design_label(row["design"])]
+                    + [f"{row['corners'][corner]['in_sigma']:.2f} / "
+                       f"{millivolts(row['corners'][corner]['left_without_residual'])} / "
+                       f"{millivolts(row['corners'][corner]['left'])}"
+                       for corner in sizing.RULE_CORNERS])
+    return lines + table("Every candidate at each corner", ["Candidate"] + list(sizing.RULE_CORNERS), rows,
+                         sizing.RULE_CORNERS)
 
 
 def chosen_section(study):

@@ -494,6 +494,7 @@ def test_rule_check_in_either_order():
         assert (found["least"], found["in_sigma"]) == ((6, 0, 6), pytest.approx(7.5))
         assert (found["tightest"], found["left"]) == ((7, 0, 7), pytest.approx(15.5 * MV))
         assert (found["wrong"], found["decisions"]) == (3, 40)
+        assert found["left_without_residual"] == pytest.approx(17.5 * MV)
     print(f"least sigma at (6, 0, 6), tightest at (7, 0, 7) with {found['left'] / MV:.1f} mV left, in both orders")
 
 
