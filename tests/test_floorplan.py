@@ -79,9 +79,10 @@ def test_garbled_layout_value_fails(tmp_path):
     print("a pitch that is not a number: refused")
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set, so Magic's tech file is not here")
 def test_rules_are_those_of_magic():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so Magic's tech file cannot be read"
     tech = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    assert tech.is_file(), f"{tech}: Magic's tech file not found"
     statements = re.sub(r"\\\n", " ", tech.read_text()).splitlines()
     for constant, rule, word in RULES:
         values = {int(number) / 1000
